@@ -1,0 +1,10 @@
+* stand-in for hohga_core: 1 kohm across the supply, node voltages with Q2 the highest VCE
+.subckt hohga_core P VDD VSS IBIAS
+rload VDD VSS 1k
+rb VDD IBIAS 10k
+vp P VSS 1.2
+vc1 c1 VSS 1.7
+vb2 b2 VSS 0.8
+vcl1 cl1 VSS 1.6
+vcl2 cl2 VSS 0.8
+.ends

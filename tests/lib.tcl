@@ -1,0 +1,60 @@
+# Shared by the tests: run one of the sign-off decks with a stand-in for the cell
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc spiceinit {folder} {
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set stream [open [file join $folder .spiceinit] w]
+    puts $stream "set num_threads=1"
+    foreach osdi [lsort [glob -directory [file join $kit osdi] *.osdi]] { puts $stream "osdi '$osdi'" }
+    close $stream
+}
+
+# Values printed as "name = number" by the deck benches/BENCH.sp run on tests/cases/CASE.sp.
+# Any ngspice error, or a deck that prints nothing, is an error here.
+proc run_bench {bench case} {
+    set folder [file join $::root build tests ${bench}_$case]
+    file delete -force $folder
+    file mkdir $folder
+    spiceinit $folder
+    set stream [open [file join $::root benches $bench.sp]]
+    set lines [lrange [split [read $stream] \n] 1 end]
+    close $stream
+    set deck [open [file join $folder deck.sp] w]
+    puts $deck "* $bench on $case"
+    puts $deck ".include [file join $::root tests cases $case.sp]"
+    puts $deck [join $lines \n]
+    close $deck
+    set ::env(SPICE_USERINIT_DIR) $folder
+    set ::env(OMP_NUM_THREADS) 1
+    catch {exec ngspice -b [file join $folder deck.sp] 2>@1} log
+    set stream [open [file join $folder run.log] w]
+    puts $stream $log
+    close $stream
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|no such vector|failed!?\s*$|simulation.*aborted} $line]} {
+            error "ngspice: [string trim $line]"
+        }
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)} $line -> name value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    if {[dict size $values] == 0} { error "the deck printed no figure" }
+    return $values
+}
+
+proc near {value expected relative} {
+    expr {abs($value - $expected) <= $relative*abs($expected)}
+}
+
+# complex impedance helpers for the hand calculations
+proc c+ {a b} { list [expr {[lindex $a 0]+[lindex $b 0]}] [expr {[lindex $a 1]+[lindex $b 1]}] }
+proc c* {a b} {
+    lassign $a ar ai; lassign $b br bi
+    list [expr {$ar*$br-$ai*$bi}] [expr {$ar*$bi+$ai*$br}]
+}
+proc c/ {a b} {
+    lassign $a ar ai; lassign $b br bi
+    set d [expr {$br*$br+$bi*$bi}]
+    list [expr {($ar*$br+$ai*$bi)/$d}] [expr {($ai*$br-$ar*$bi)/$d}]
+}
