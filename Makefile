@@ -34,7 +34,7 @@ test: netlists
 	tclsh tests/all.tcl
 
 sizing: netlists
-	tclsh tcl/size_core.tcl -target 4.2n -cb1 0.2p -cb2 "1.6p 1.8p 2p" -pick 1.8p -out tcl/size_core.txt
+	tclsh tcl/size_core.tcl -target 4.6n -cb1 0.2p -cb2 "2p 2.1p 2.2p 2.3p" -pick 2.2p -out tcl/size_core.txt
 
 clean:
 	rm -rf build

@@ -10,6 +10,7 @@ let vce_q2 = v(p)
 let vce_q1 = v(xdut.c1) - v(xdut.b2)
 let vce_d1 = v(xdut.cl1) - v(xdut.cl2)
 let vce_d2 = v(xdut.cl2)
+let vbc_q1 = v(xdut.b1) - v(xdut.c1)
 let vce_max_v = vce_q2
 if vce_q1 > vce_max_v
   let vce_max_v = vce_q1
@@ -20,6 +21,6 @@ end
 if vce_d2 > vce_max_v
   let vce_max_v = vce_d2
 end
-print idd_max_ma vce_q1 vce_q2 vce_d1 vce_d2 vce_max_v
+print idd_max_ma vce_q1 vce_q2 vce_d1 vce_d2 vce_max_v vbc_q1
 .endc
 .end

@@ -4,7 +4,7 @@
 # gives the network for a requested L; the exact eq. 2.3 then measures what that network
 # really gives, and the requested L is corrected until the exact L at 500 MHz is the target.
 #
-#   tclsh tcl/size_core.tcl ?-netlist FILE? ?-target 5n? ?-cb1 0.3p? ?-cb2 {1p 2p}? ?-pick 2p? ?-out FILE?
+#   tclsh tcl/size_core.tcl ?-netlist FILE? ?-target 5n? ?-cb1 0.3p? ?-cb2 {1p 2p}? ?-pick 2p? ?-segment 28u? ?-out FILE?
 
 package require Tcl 8.6
 
@@ -105,18 +105,23 @@ proc size::exact_network {hp target f} {
 }
 
 # Drawn sizes. cmim: 1.5 fF/um2 and 40 aF/um of edge (capacitors_mod.lib).
-# rsil: the resistance of the kit's symbol, 9 ohm um/w for the heads and 7 ohm a square,
-# with each of b bends adding 1.081 (w + 10 nm) + 0.18 um of length.
+# rsil: the kit's PCell draws a meander as straight segments joined on Metal1, each with its own
+# heads, so a segment is 9 ohm um/w of heads plus 7 ohm a square of w + 10 nm.
 proc size::mim_side {c} {
     set area 1.5e-3
     set edge 4.0e-11
     expr {(-4*$edge + sqrt(16*$edge*$edge + 4*$area*$c))/(2*$area)}
 }
 
-proc size::rsil_length {r w bends} {
-    set weff [expr {$w + 1e-8}]
-    set total [expr {($r - 9e-6/$w)*$weff/7.0}]
-    expr {($total - (1.081*$weff + 0.18e-6)*$bends)/($bends + 1)}
+proc size::rsil_segment {l w} {
+    expr {9e-6/$w + 7.0*$l/($w + 1e-8)}
+}
+
+# The fewest segments of at most longest that make r, and their length
+proc size::rsil_string {r w longest} {
+    set count [expr {int(ceil($r/[rsil_segment $longest $w]))}]
+    set l [expr {($r/$count - 9e-6/$w)*($w + 1e-8)/7.0}]
+    list $count $l
 }
 
 proc size::micron {x} { format %.2fu [expr {round($x*1e8)/100.0}] }
@@ -183,7 +188,7 @@ proc size::folded {op nx1 nx2 cb1 cb2} {
 
 proc size::main {argv} {
     set options [dict create -netlist build/netlist/hohga_core.spice -target 5n -cb1 0.3p \
-        -cb2 {1p 1.5p 2p 2.5p} -pick "" -bends 40 -out "" -run build/size_core]
+        -cb2 {1p 1.5p 2p 2.5p} -pick "" -segment 28u -out "" -run build/size_core]
     foreach {key value} $argv {
         if {![dict exists $options $key]} { error "unknown option $key" }
         dict set options $key $value
@@ -225,13 +230,14 @@ proc size::main {argv} {
     }
     if {[info exists picked]} {
         lassign $picked cb2 net
-        set bends [dict get $options -bends]
-        lappend lines "" "Drawn for Cb2 = [dict get $options -pick] (cmim squares, rsil at w = 0.5u with $bends bends):"
+        set longest [number [dict get $options -segment]]
+        lappend lines "" "Drawn for Cb2 = [dict get $options -pick] (cmim squares, rsil strings of w = 0.5u segments):"
         foreach name {Cb1 Cb2 Cf1 Cf2} c [list $cb1 $cb2 [dict get $net cf1] [dict get $net cf2]] {
             lappend lines "  $name w = l = [micron [mim_side $c]]"
         }
         foreach name {Rf1 Rf2} r [list [dict get $net rf1] [dict get $net rf2]] {
-            lappend lines "  $name w = 0.5u l = [micron [rsil_length $r 0.5e-6 $bends]] b = $bends"
+            lassign [rsil_string $r 0.5e-6 $longest] count l
+            lappend lines "  $name $count segments of w = 0.5u l = [micron $l]"
         }
         set ish [expr {0.65/([dict get $net rf1] + [dict get $net rf2])}]
         lappend lines "  Ish = [format %.3g $ish] A for a level shift of 0.65 V"

@@ -6,6 +6,7 @@ proc spiceinit {folder} {
     set stream [open [file join $folder .spiceinit] w]
     puts $stream "set num_threads=1"
     foreach osdi [lsort [glob -directory [file join $kit osdi] *.osdi]] { puts $stream "osdi '$osdi'" }
+    puts $stream "setcs sourcepath = ( \$sourcepath [file join $kit models] )"
     close $stream
 }
 

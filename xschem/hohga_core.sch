@@ -6,7 +6,7 @@ S {}
 E {}
 T {hohga_core: gyrator active inductor core, fixed IC2} -820 -560 0 0 0.5 0.5 {}
 T {bias from IBIAS (20 uA sink), unit 4u/1u} -820 -500 0 0 0.3 0.3 {}
-T {feedback network, rsil bodies tied to B2} -820 -90 0 0 0.3 0.3 {}
+T {feedback network: rsil strings of equal segments, bodies tied to B2} -820 -90 0 0 0.3 0.3 {}
 T {Q1 collector clamp} 380 -340 0 0 0.3 0.3 {}
 C {iopin.sym} 700 -520 0 0 {name=p1 lab=P}
 C {iopin.sym} 700 -490 0 0 {name=p2 lab=VDD}
@@ -50,7 +50,7 @@ C {lab_pin.sym} -440 -430 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} -440 -400 0 1 {name=l12 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -400 0 0 {name=M_ish
 l=1u
-w=4u
+w=5.24u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -190,48 +190,48 @@ C {lab_pin.sym} -780 -30 0 1 {name=l59 lab=B1}
 C {lab_pin.sym} -780 30 0 1 {name=l60 lab=B2}
 C {sg13g2_pr/cap_cmim.sym} -640 0 0 0 {name=Cb2
 model=cap_cmim
-w=34.59e-6
-l=34.59e-6
+w=38.24e-6
+l=38.24e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} -640 -30 0 1 {name=l61 lab=B2}
 C {lab_pin.sym} -640 30 0 1 {name=l62 lab=VSS}
-C {sg13g2_pr/rsil.sym} -500 0 0 0 {name=Rf1
+C {sg13g2_pr/rsil.sym} -500 0 0 0 {name=Rf1[28:0]
 w=0.5e-6
-l=30.43e-6
+l=27.85e-6
 model=rsil
 body=B2
 spiceprefix=X
-b=40
+b=0
 m=1
 }
-C {lab_pin.sym} -500 -30 0 1 {name=l63 lab=P}
-C {lab_pin.sym} -500 30 0 1 {name=l64 lab=N1}
+C {lab_pin.sym} -500 -30 0 1 {name=l63 lab=P,RF1N[27:0]}
+C {lab_pin.sym} -500 30 0 1 {name=l64 lab=RF1N[27:0],N1}
 C {sg13g2_pr/cap_cmim.sym} -360 0 0 0 {name=Cf1
 model=cap_cmim
-w=26.61e-6
-l=26.61e-6
+w=32.73e-6
+l=32.73e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} -360 -30 0 1 {name=l65 lab=N1}
 C {lab_pin.sym} -360 30 0 1 {name=l66 lab=P}
-C {sg13g2_pr/rsil.sym} -220 0 0 0 {name=Rf2
+C {sg13g2_pr/rsil.sym} -220 0 0 0 {name=Rf2[33:0]
 w=0.5e-6
-l=28.72e-6
+l=27.24e-6
 model=rsil
 body=B2
 spiceprefix=X
-b=40
+b=0
 m=1
 }
-C {lab_pin.sym} -220 -30 0 1 {name=l67 lab=N1}
-C {lab_pin.sym} -220 30 0 1 {name=l68 lab=B1}
+C {lab_pin.sym} -220 -30 0 1 {name=l67 lab=N1,RF2N[32:0]}
+C {lab_pin.sym} -220 30 0 1 {name=l68 lab=RF2N[32:0],B1}
 C {sg13g2_pr/cap_cmim.sym} -80 0 0 0 {name=Cf2
 model=cap_cmim
-w=26.61e-6
-l=26.61e-6
+w=32.73e-6
+l=32.73e-6
 m=1
 spiceprefix=X
 }

@@ -5,6 +5,7 @@ rb VDD IBIAS 10k
 vp P VSS 1.0
 vc1 c1 VSS 1.9
 vb2 b2 VSS 0.8
+vb1 b1 VSS 1.6
 vcl1 cl1 VSS 1.6
 vcl2 cl2 VSS 0.8
 .ends

@@ -1,0 +1,137 @@
+Design review
+=============
+
+This table carries every finding of the design review of the architecture, and every case of the
+second review of the plan that held, with what the project did about it. A finding is closed only
+by the test or run named in its last column. Where that test or run does not exist yet, the column
+says so, and the part is on the pending list.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The closed form of eq. 2.14 to 2.19 sized for 5 nH gives about 21 nH in the exact eq. 2.3 at
+       our own operating point, because the dropped terms add about (Cpi1 + Cpi2)/(gm1 gm2).
+     - high
+     - The first sizing (``tcl/size_core.tcl``) corrects the L it asks of the closed form until the
+       exact eq. 2.3 gives the target at 500 MHz. ``hohga::design`` will do the same against the
+       extended model.
+     - ``tcl/size_core.txt``; the ac bench on the extracted core. The tool test within 5% comes
+       with ``hohga::design``.
+   * - 2
+     - With constant bias currents L follows T squared, and the IC2 trim alone cannot hold 4 to 6 nH
+       from fast_cold to slow_hot.
+     - high
+     - A PTAT IC1 and the five-corner table before the trimmed layout. Not built yet: the core still
+       has fixed currents.
+     - The ac bench at five corners shows the spread of the untrimmed core. The five-corner table
+       comes with ``hohga::design``.
+   * - 3
+     - Port THD is about i_peak/(2 IC2), so IC2 below about 2.6 mA fails 10% at 0.5 mA peak.
+     - high
+     - IC2 stays at 2.6 mA or more at every code and corner. The fixed core carries 2.85 mA at tt.
+     - The tran bench, not built yet (pending).
+   * - 4
+     - A fixed Ish through a large Rf1 + Rf2 pulls V(P) to near zero and saturates Q2.
+     - high
+     - The sizing sets Ish to about 0.65 V/(Rf1 + Rf2). For the first core that is 19 uA, one unit
+       of the PMOS mirror.
+     - The supply bench (vce_max_v), and V(P) in its printout.
+   * - 5
+     - The DC budget left out the rsil temperature coefficient, used a VBE slope of -1.8 mV/K, and a
+       50 uA clamp of Nx = 1 diodes forward-biases Q1's base-collector junction.
+     - medium
+     - Budget with the model's own laws. The clamp has two diode-connected npn13G2 and a small rppd
+       in series, fed with 0.4 mA, so that VBC1 stays below zero.
+     - The supply bench, which prints vbc_q1 at every corner. The crossings run is not done yet.
+   * - 6
+     - Capacitance from B1 or N1 to ground adds series resistance, and each rsil body carries about
+       6.8 fF per kilohm.
+     - high
+     - The rsil bodies are tied to B2 in the schematic and drawn over a B2 well where the rules allow,
+       so their capacitance merges into Cb1 and Cb2.
+     - The ac bench on the extracted core. The zin cross-check comes with ``hohga::zin``.
+   * - 7
+     - About 0.25 pF at P resonates with 5 nH near 4.5 GHz, where a Re(Z) that is falling at 2 GHz
+       can be negative, and a current-driven AC run above 2 GHz was not looked at.
+     - high
+     - The ac bench sweeps to 20 GHz and the rin_wide row holds Re(Z) positive from 2 to 20 GHz.
+     - The ac bench (rin_wide_ohm) at five corners, and the ring rows of our own.
+   * - 8
+     - The trim rule could pick a code that fails a row, and a failed pick voided the figures.
+     - medium
+     - The trim qualifies on every AC row of the limits file and prints its best figures when no code
+       qualifies. Not built yet.
+     - The trim tests, which come with ``hohga::trim`` (pending).
+   * - 9
+     - The trim can absorb a planted design fault of -30% to +35% in L.
+     - medium
+     - Layout-only faults for Cf1 and Q2 go to lvs. Design faults are added only once the tool shows
+       them outside the trim's reach.
+     - The faults q2_emitter_count_layout and cf1_halved_layout (lvs). The design faults are pending.
+   * - 10
+     - A flat design reaches a Q of about 1.2 to 1.4 at 500 MHz within 4 mA, against 4.
+     - high
+     - None to the limit. The Q study looks for a broadband negative resistance and more gm per
+       milliampere in Q2.
+     - The q_500m row, which stays on the pending list. The Q study is not started yet.
+   * - 11
+     - At 3% unit mismatch one of 30 fixed seeds fails DNL with a chance of about 8%.
+     - low
+     - Size the DAC unit for 2.2% or better. Not built yet.
+     - The dac bench with 30 samples (pending).
+   * - 12
+     - At 3.0 V and V(P) near 1.33 V a cascode biased from the IBIAS diode leaves the DAC switch too
+       little headroom.
+     - medium
+     - A low-voltage cascode for the DAC units. Not built yet. The fixed IC2 source of the core is
+       already a low-voltage cascode.
+     - The dac and supply benches at the 3.0 V corners (dac pending).
+   * - 13
+     - The CI budget rests on an extracted AC sweep taking under about 2 s, which was not known.
+     - low
+     - Time one sweep on the first extracted core before the trim search is written.
+     - The timing of the extracted core, given below.
+
+Cases of the second review of the plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - 1
+     - A start-up row that watches IC2 passes on a part whose PTAT cell stays at zero current,
+       because the DC loop forces IC2 from the IBIAS mirrors while Q1 carries only Q2's base
+       current. A single fast ramp can also kick a cell into life that hangs on a slow supply.
+     - The start-up rows watch Q1's emitter current as well as IC2, each within 5% of its live DC
+       value, after ramps of 1 us and of 10 ms. The PTAT cell is not built yet.
+     - The rows startup_ic2 and startup_i1 of our configuration. Their bench comes with the PTAT
+       cell (pending).
+   * - 2
+     - A positive Re(Z) at every frequency does not exclude a right-half-plane pole, so an open port
+       can oscillate while every AC row passes.
+     - A transient with P open: a 100 fC pulse into P, and the peak-to-peak ringing at P and in IC2
+       from 3 to 5 us must be under 1% of that in the first microsecond.
+     - The ring bench and the rows ring_p and ring_ic2, at five corners on the extracted core.
+   * - 3
+     - ``hohga::trim`` as planned takes only L at 500 MHz and the Rin minimum per code, so a user can
+       be given a code that fails rin_wide, and q_500m plays no part in the pick.
+     - ``hohga::trim`` will take every ac figure per code (l_min, l_max, q_500m, rin_min, rin_wide).
+       Among the codes that meet the L band, rin_min and rin_wide it prefers those that also meet
+       q_500m, then the L nearest 5 nH, and the lower code on a tie. The ac and tran benches both
+       call it. Not built yet.
+     - The trim tests, which come with ``hohga::trim`` (pending).

@@ -1,0 +1,74 @@
+# HOHGA
+
+HOHGA is an active inductor for RF front ends on IHP SG13G2, meant to replace a 5 nH spiral in a
+small fraction of its area. Two npn13G2 HBTs gyrate a capacitance into an inductance seen between
+the port P and ground, after the circuit of Anderson, *Realizability limits, distortion, and bias
+considerations of a bipolar active inductor* (chapter 2). A 5-bit sg13_hv current DAC will trim the
+collector current of the common-emitter HBT, and the Tcl tool `hohga` sizes the circuit and picks
+the trim code for each corner.
+
+The first cell, `hohga_core`, is drawn, laid out and signed off in CI. It has a fixed IC2 for now:
+the DAC, the PTAT bias of Q1 and the top cell `hohga_ind` come later, and `signoff/pending` lists
+every figure and part not met or not built yet.
+
+## Specification
+
+The locked limits file `signoff/hohga.limits.toml` is the specification. Every row holds on the
+extracted netlist of the top cell, at the trim code the tool picks, at five corners.
+
+| figure | limit | condition |
+|---|---|---|
+| L, Im(Z)/omega | 4.0 to 6.0 nH | 100 MHz to 1 GHz |
+| Q | at least 4.0 | 500 MHz |
+| Re(Z) | at least 0.01 ohm | 100 kHz to 2 GHz, and 2 to 20 GHz |
+| THD of the port voltage | at most 10 % | 0.5 mA peak at 500 MHz, harmonics 2 to 9 |
+| supply current | at most 4.0 mA | every trim code, reference included |
+| VCE of any HBT | at most 1.4 V | every trim code |
+| DAC DNL | at most 0.5 LSB | 30 mismatch samples |
+| L after trim (stretch) | 4.5 to 5.5 nH | |
+| area of the top cell (stretch) | at most 20000 um2 | |
+
+| corner | process | HBT, R, C | VDD | temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 3.3 V | 27 C |
+| slow_cold | ss | wcs | 3.0 V | -40 C |
+| slow_hot | ss | wcs | 3.0 V | 85 C |
+| fast_cold | ff | bcs | 3.6 V | -40 C |
+| fast_hot | ff | bcs | 3.0 V | 85 C |
+
+Our own configuration adds rows that the port must also meet: ringing after a pulse into the open
+port must die out (bench `ring`), and the part must start from a supply ramp (bench `startup`, to
+come with the PTAT cell).
+
+## Ports
+
+| pin | direction | level |
+|---|---|---|
+| P | inout | about 1.0 V DC, the inductor terminal (the other terminal is VSS) |
+| VDD | supply | 3.0 to 3.6 V |
+| VSS | ground | 0 V, also the substrate |
+| IBIAS | input | 20 uA drawn out of the pin by an external sink, about 1.2 V below VDD |
+
+## Set-up
+
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem,
+KLayout, Magic, Netgen, Tcl 8.6 with tcllib, and the sign-off command `signoff`, which the project
+needs and does not contain. `.ci/run` installs the Debian packages and checks for the rest.
+
+    make signoff    # builds every netlist and layout from source, then runs signoff run signoff/hohga.toml
+    make test       # the tests of our own benches and scripts (tclsh tests/all.tcl)
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
+everything that failed is on the pending list.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| xschem | schematics and symbols, the xschemrc |
+| layout | KLayout scripts, one per cell, and their shared drawing helpers |
+| benches | ngspice decks that sign-off runs |
+| signoff | hohga.toml, the copied limits, pending |
+| tcl | the first sizing script and its output |
+| tests | tcltest files, tests/cases (our inputs), tests/fixtures (from the thesis), tests/faults (patches) |
+| doc | design notes and the design review table |
