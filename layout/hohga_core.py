@@ -1,0 +1,473 @@
+"""Layout of hohga_core, the gyrator active inductor, with every size read from its netlist.
+
+Three bands from the bottom up: the PMOS mirrors in one VDD NWell with Cb2 above them; the NMOS row,
+the HBTs and Cb1 over the clamp diodes; then Cf2 and Cf1, each over its own rsil string, both strings
+in one NWell tied to B2. Run as klayout -zz -r hohga_core.py -rd netlist=X.spice -rd output=Y.gds.
+"""
+
+import os
+import sys
+
+import pya
+
+sys.dont_write_bytecode = True  # keep layout/ free of __pycache__
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Sheet, contacts, gate_bar, read_subckt, snap, strap, string, tie  # noqa: E402
+
+CELL = "hohga_core"
+MOST_FINGERS = 30
+DEVICE_GAP = 1.0
+PLATE_GAP = 0.7
+RSIL_PITCH = 0.68
+RING_GAP = 0.8
+TRANS_TO_WELL = 1.21
+
+devices = read_subckt(netlist, CELL)  # noqa: F821 (set by -rd)
+sheet = Sheet(CELL)
+rect, wire, stack, label, via = sheet.rect, sheet.wire, sheet.stack, sheet.label, sheet.via
+
+
+def parts(device):
+    """The fewest equal PCell instances of at most MOST_FINGERS fingers each."""
+    fingers = device.count("ng")
+    return next(n for n in range(1, fingers + 1) if fingers % n == 0 and fingers // n <= MOST_FINGERS)
+
+
+def mos_params(name, pieces=1):
+    device = devices[name]
+    return {"w": "%gu" % (device.um("w") / pieces), "l": "%gu" % device.um("l"), "ng": device.count("ng") // pieces}
+
+
+def pcell(name):
+    return "pmosHV" if "pmos" in devices[name].model else "nmosHV"
+
+
+def mos(name, x, y, pieces=1):
+    return sheet.place(pcell(name), x, y, **mos_params(name, pieces))
+
+
+def activ_size(name, pieces=1):
+    """(width, height) of the Activ of a MOS variant; the PCells draw 0.62 of well or oxide beyond it."""
+    box = sheet.variant(pcell(name), **mos_params(name, pieces)).dbbox()
+    margin = 2 * (0.62 if pcell(name) == "pmosHV" else 0.52)
+    return round(box.width() - margin, 3), round(box.height() - margin, 3)
+
+
+def height(name):
+    return activ_size(name)[1]
+
+
+def active(inst):
+    return sheet.boxes(inst, "Activ")[0]
+
+
+def strips(inst):
+    return sheet.columns(inst, "Metal1")
+
+
+def ring(inst):
+    """Outer and inner edge of an npn13G2's p+ ring."""
+    polygon = max(pya.Region(pya.RecursiveShapeIterator(sheet.layout, inst.cell, sheet.layer("Activ"))).merged().each(),
+                  key=lambda shape: shape.area())
+    inner = pya.Polygon(list(polygon.each_point_hole(0))).bbox()
+    return [box.to_dtype(sheet.layout.dbu).transformed(inst.dcplx_trans) for box in (polygon.bbox(), inner)]
+
+
+def ring_span(name):
+    """Left and right outer edge of the p+ ring of a device's npn13G2, relative to its origin."""
+    cell = sheet.variant("npn13G2", Nx=devices[name].count("Nx"))
+    region = pya.Region(pya.RecursiveShapeIterator(sheet.layout, cell, sheet.layer("Activ"))).merged()
+    outer = max(region.each(), key=lambda shape: shape.area()).bbox().to_dtype(sheet.layout.dbu)
+    return outer.left, outer.right
+
+
+def terminals(inst):
+    """(base bar, collector bar, emitter bar) of an npn13G2."""
+    base, collector = sheet.boxes(inst, "Metal1", 2)
+    return base, collector, sheet.boxes(inst, "Metal2")[0]
+
+
+def via_columns(inst, assign, lower, upper):
+    """Strap every S/D strip; assign(index) names the bus, "lower" or "upper", that its Via1 cuts reach."""
+    for index, strip in enumerate(strips(inst)):
+        side = assign(index)
+        if side:
+            strap(sheet, strip, *(lower if side == "lower" else upper))
+
+
+def buses(box):
+    """(lower bus, upper bus, lower cuts, upper cuts) y ranges over an Activ box, split at its middle."""
+    middle = box.center().y
+    return ((box.bottom + 0.1, middle - 0.15), (middle + 0.15, box.top - 0.1),
+            (box.bottom + 0.15, middle - 0.2), (middle + 0.2, box.top - 0.15))
+
+
+def chain(prefix, start):
+    """The segments of a resistor string, from the one on node start to the far end."""
+    left = [device for name, device in devices.items() if name == prefix or name.startswith(prefix + "[")]
+    ordered, node = [], start
+    while left:
+        device = next(one for one in left if node in one.nodes[:2])
+        left.remove(device)
+        ordered.append(device)
+        node = device.nodes[1] if device.nodes[0] == node else device.nodes[0]
+    return ordered
+
+
+def cap(name, x, y):
+    """cmim with its Metal5 plate's lower left corner at (x, y): (plate, MIM, top plate)."""
+    device = devices[name]
+    inst = sheet.place("cmim", x + 0.6, y + 0.6, w="%gu" % device.um("w"), l="%gu" % device.um("l"))
+    return sheet.boxes(inst, "Metal5")[0], sheet.boxes(inst, "MIM")[0], sheet.boxes(inst, "TopMetal1")[0]
+
+
+def hbar(name, x1, x2, y, width):
+    wire(name, [(x1, y), (x2, y)], width)
+
+
+def vbar(name, x, y1, y2, width):
+    wire(name, [(x, y1), (x, y2)], width)
+
+
+def box(x1, y1, x2, y2):
+    return pya.DBox(x1, y1, x2, y2)
+
+
+# HBT row, left to right: D1 and D2 under Cb1, Q1, Q2 over the NMOS row
+
+hbt_x, edge = {}, 0.2
+for name, gap in (("XD1", 0.0), ("XD2", RING_GAP), ("XQ1", RING_GAP), ("XQ2", 1.8)):
+    left, right = ring_span(name)
+    hbt_x[name] = snap(edge + gap - left)
+    edge = hbt_x[name] + right
+
+# PMOS array: rows of XM_c2 on the left and its cascode XM_c2c on the right
+
+c2, c2c = devices["XM_c2"], devices["XM_c2c"]
+rows = parts(c2)
+if parts(c2c) != rows:
+    raise ValueError("XM_c2 and XM_c2c split into different row counts")
+finger = height("XM_c2")
+pitch = snap(finger + 1.0)
+cascode_x = snap(activ_size("XM_c2", rows)[0] + DEVICE_GAP)
+
+mirrors, cascodes, ibias_straps, casp_straps = [], [], [], []
+for row in range(rows):
+    mirror = mos("XM_c2", 0, row * pitch, rows)
+    cascode = mos("XM_c2c", cascode_x, row * pitch, rows)
+    mirrors.append(mirror)
+    cascodes.append(cascode)
+    lower_bus, upper_bus, lower_cuts, upper_cuts = buses(active(mirror))
+    via_columns(mirror, lambda n: "upper" if n % 2 == 0 else "lower", lower_cuts, upper_cuts)
+    via_columns(cascode, lambda n: "lower" if n % 2 == 0 else "upper", lower_cuts, upper_cuts)
+    left, right = active(mirror).left - 0.1, active(cascode).right + 0.1
+    rect("Metal2", left, lower_bus[0], right, lower_bus[1])
+    rect("Metal2", left, upper_bus[0], active(mirror).right + 0.1, upper_bus[1])
+    rect("Metal2", active(cascode).left - 0.1, upper_bus[0], right, upper_bus[1])
+    ibias_straps.append(gate_bar(sheet, mirror))
+    casp_straps.append(gate_bar(sheet, cascode))
+array_right = active(cascodes[0]).right
+
+ibias_x = -1.05
+casp_x = snap(array_right + 0.9)
+for strap_box in ibias_straps:
+    rect("Metal1", ibias_x, strap_box.bottom, strap_box.right, strap_box.top)
+for strap_box in casp_straps:
+    rect("Metal1", strap_box.left, strap_box.bottom, casp_x, strap_box.top)
+
+# bias row, every device hanging from one top edge: ish, feed, REF, PN, and CAS at the right end
+bias_names = ["XM_ish", "XM_feed", "XMREF", "XMPN"]
+bias_top = snap(rows * pitch + max(height(name) for name in bias_names + ["XMCAS"]))
+bias_row, x = {}, 0.0
+for name in bias_names:
+    bias_row[name] = mos(name, x, bias_top - height(name))
+    x = active(bias_row[name]).right + DEVICE_GAP
+bias_row["XMCAS"] = mos("XMCAS", array_right - activ_size("XMCAS")[0], bias_top - height("XMCAS"))
+ish, feed, ref, pn, cas = (bias_row[name] for name in bias_names + ["XMCAS"])
+bias_lower, bias_upper, bias_lower_cuts, bias_upper_cuts = buses(box(0, bias_top - finger, 1, bias_top))
+
+via_columns(ish, lambda n: "upper" if n % 2 == 0 else "lower", bias_lower_cuts, bias_upper_cuts)
+via_columns(feed, lambda n: "upper" if n % 2 == 0 else "lower", bias_lower_cuts, bias_upper_cuts)
+via_columns(ref, lambda n: "upper" if n % 2 == 0 else None, bias_lower_cuts, bias_upper_cuts)
+via_columns(pn, lambda n: "upper" if n % 2 == 0 else "lower", bias_lower_cuts, bias_upper_cuts)
+via_columns(cas, lambda n: "upper" if n == 0 else None, None, (bias_top - 0.4, bias_top - 0.1))
+rect("Metal2", -0.1, bias_upper[0], active(cas).right + 0.1, bias_upper[1])
+ish_drain, pn_drain = strips(ish)[1], strips(pn)[1]
+for drain in (ish_drain, pn_drain):
+    rect("Metal2", drain.center().x - 0.5, bias_lower[0], drain.center().x + 0.5, bias_lower[1])
+rect("Metal2", active(feed).left - 0.1, bias_lower[0], active(feed).right + 0.1, bias_lower[1])
+
+bias_straps = [gate_bar(sheet, inst) for inst in (ish, feed, ref, pn)]
+bias_strap = rect("Metal1", ibias_x, bias_straps[0].bottom, bias_straps[-1].right, bias_straps[0].top)
+ref_drain = strips(ref)[1]
+rect("Metal1", ref_drain.left, ref_drain.top - 0.05, ref_drain.right, bias_strap.top)
+cas_strap = gate_bar(sheet, cas)
+cas_drain = strips(cas)[1]
+rect("Metal1", cas_strap.left, cas_strap.bottom, casp_x, cas_strap.top)
+rect("Metal1", cas_drain.left, cas_drain.top - 0.05, cas_drain.right, cas_strap.top)
+
+vbar("Metal1", ibias_x - 0.15, ibias_straps[0].bottom, bias_strap.top, 0.3)
+label("Metal1", "IBIAS", box(ibias_x - 0.3, ibias_straps[0].top, ibias_x, ibias_straps[0].top + 1.0))
+
+# well, implant, thick oxide and the VDD ties above and below
+rect("ThickGateOx", -0.62, -0.62, array_right + 0.62, bias_top + 0.62)
+rect("pSD", -0.18, -0.4, array_right + 0.18, bias_top + 0.5)
+bottom_tie = tie(sheet, box(-0.3, -1.4, array_right + 0.3, -0.9), "n")
+top_tie = tie(sheet, box(-0.3, bias_top + 0.95, array_right + 0.3, bias_top + 1.45), "n")
+nwell_top = snap(top_tie.top + 0.3)
+well_right = snap(array_right + 1.5)
+rect("NWell", -0.9, bottom_tie.bottom - 0.3, well_right, nwell_top)
+
+# bias row drains leave upwards on Metal3; C1 lands on the Q1 collector bar, clear of the emitter stub
+b1_x, c1_x, nref_x = ish_drain.center().x, snap(hbt_x["XQ1"] + 0.6), pn_drain.center().x
+if not active(feed).left < c1_x < active(feed).right:
+    raise ValueError("Q1 is not above the feed device")
+for x in (b1_x, c1_x, nref_x):
+    via("Metal2", "Metal3", box(x - 0.3, bias_lower[0], x + 0.3, bias_lower[1]))
+
+# Metal3 straps: VDD over the mirrors, P over the cascodes, MID in the gap between them
+strap_width = 1.2
+mirror_box = active(mirrors[0])
+vdd_straps = [snap(mirror_box.left + mirror_box.width() * fraction) for fraction in (0.16, 0.3, 0.6, 0.76)]
+for x in vdd_straps:
+    if min(abs(x - other) for other in (b1_x, c1_x, nref_x)) < strap_width:
+        raise ValueError("VDD strap at %g crosses a drain line" % x)
+cascode_box = active(cascodes[0])
+p_straps = [snap(cascode_box.left + cascode_box.width() * (k + 0.5) / 3) for k in range(3)]
+mid_strap = snap((mirror_box.right + cascode_box.left) / 2)
+for row in range(rows):
+    lower_bus, upper_bus, _, _ = buses(active(mirrors[row]))
+    for x in p_straps + vdd_straps:
+        via("Metal2", "Metal3", box(x - strap_width / 2, upper_bus[0], x + strap_width / 2, upper_bus[1]))
+    via("Metal2", "Metal3", box(mid_strap - 0.4, lower_bus[0], mid_strap + 0.4, lower_bus[1]))
+vbar("Metal3", mid_strap, buses(active(mirrors[0]))[0][0], buses(active(mirrors[-1]))[0][1], 0.8)
+for x in vdd_straps:
+    via("Metal2", "Metal3", box(x - strap_width / 2, bias_upper[0], x + strap_width / 2, bias_upper[1]))
+    for tie_box in (bottom_tie, top_tie):
+        stack("Metal1", "Metal3", x, tie_box.center().y, strap_width, tie_box.height())
+    rect("Metal3", x - strap_width / 2, bottom_tie.bottom, x + strap_width / 2, top_tie.top)
+label("Metal3", "VDD", box(vdd_straps[0] - 0.5, top_tie.bottom, vdd_straps[0] + 0.5, top_tie.top))
+
+p_bus_y = snap(nwell_top + 0.4)
+for x in p_straps:
+    vbar("Metal3", x, buses(cascode_box)[1][0], p_bus_y, strap_width)
+p_column_x = snap(array_right - 0.6)
+hbar("Metal3", p_straps[0] - strap_width / 2, p_column_x + 0.5, p_bus_y, 0.8)
+stack("Metal3", "Metal4", p_column_x, p_bus_y, 1.0, 0.8)
+
+# NMOS row: e1, NREF and NCAS, gates joined by a bar underneath
+
+nmos_y = snap(nwell_top + 2.45)
+e1 = mos("XM_e1", snap(hbt_x["XQ2"] + ring_span("XQ2")[0] + 0.1), nmos_y)
+nref = mos("XMNREF", active(e1).right + DEVICE_GAP, nmos_y)
+ncas = mos("XMNCAS", active(nref).right + DEVICE_GAP, nmos_y)
+n_lower, n_upper, n_lower_cuts, n_upper_cuts = buses(active(e1))
+via_columns(e1, lambda n: "lower" if n % 2 == 0 else "upper", n_lower_cuts, n_upper_cuts)
+via_columns(nref, lambda n: "lower" if n % 2 == 0 else None, n_lower_cuts, n_upper_cuts)
+via_columns(ncas, lambda n: "lower" if n % 2 == 0 else "upper", n_lower_cuts, n_upper_cuts)
+nref_straps = [gate_bar(sheet, inst, above=False) for inst in (e1, nref, ncas)]
+rect("ThickGateOx", active(e1).left - 0.52, nmos_y - 0.52, active(ncas).right + 0.52, active(e1).top + 0.52)
+nref_end = snap(active(e1).left - 1.05)
+nref_strap = rect("Metal1", nref_end - 0.35, nref_straps[0].bottom, nref_straps[-1].right, nref_straps[0].top)
+nref_drain = strips(nref)[1]
+rect("Metal1", nref_drain.left, nref_strap.bottom, nref_drain.right, nref_drain.bottom + 0.05)
+ncas_source, ncas_drain = strips(ncas)
+rect("Metal2", active(e1).left - 0.1, n_lower[0], ncas_source.center().x + 0.3, n_lower[1])
+rect("Metal2", active(e1).left - 0.1, n_upper[0], active(e1).right + 0.1, n_upper[1])
+rect("Metal2", ncas_drain.center().x - 0.3, n_upper[0], ncas_drain.center().x + 0.3, n_upper[1])
+
+# NREF: PN drain on Metal3, onto the left end of the bar strap
+wire("Metal3", [(nref_x, bias_lower[0] + 0.3), (nref_x, p_bus_y), (nref_end, p_bus_y), (nref_end, nref_strap.center().y)], 0.6)
+stack("Metal1", "Metal3", nref_end, nref_strap.center().y)
+
+# CASP: NCAS drain back to the gate line right of the array
+casp_run = snap(ncas_drain.center().x + 1.0)
+casp_y = snap(nwell_top + 1.2)
+ncas_y = snap((n_upper[0] + n_upper[1]) / 2)
+wire("Metal2", [(ncas_drain.center().x, ncas_y), (casp_run, ncas_y), (casp_run, casp_y), (casp_x + 0.15, casp_y)], 0.3)
+vbar("Metal1", casp_x + 0.15, casp_straps[0].bottom, casp_y, 0.3)
+stack("Metal1", "Metal2", casp_x + 0.15, casp_y, 0.3, 0.5)
+
+# substrate tie under the row, joined to the source bus on Metal2
+n_tie = tie(sheet, box(active(e1).left - 0.3, nmos_y - 1.4, active(ncas).right + 0.3, nmos_y - 0.9), "p")
+vss_drops = [snap(active(e1).left + active(e1).width() * k / 4) for k in range(1, 4)]
+for x in vss_drops:
+    stack("Metal1", "Metal2", x, n_tie.center().y, 0.7, n_tie.height())
+    rect("Metal2", x - 0.35, n_tie.center().y, x + 0.35, n_lower[0] + 0.3)
+label("Metal1", "VSS", box(n_tie.left + 0.2, n_tie.bottom, n_tie.left + 1.2, n_tie.top))
+
+# HBT row: D1 and D2 under Cb1, then Q1 and Q2
+
+q_y = snap(active(e1).top + 4.2)
+d1, d2, q1, q2 = (sheet.place("npn13G2", hbt_x[name], q_y, Nx=devices[name].count("Nx")) for name in ("XD1", "XD2", "XQ1", "XQ2"))
+(d1_outer, d1_inner), (d2_outer, d2_inner), (q1_outer, q1_inner), (q2_outer, q2_inner) = (ring(inst) for inst in (d1, d2, q1, q2))
+d1_base, d1_collector, d1_emitter = terminals(d1)
+d2_base, d2_collector, d2_emitter = terminals(d2)
+q1_base, q1_collector, q1_emitter = terminals(q1)
+q2_base, q2_collector, q2_emitter = terminals(q2)
+
+# clamp diodes: collector and base joined by a strap left of the bars
+straps = {}
+for name, base, collector in (("XD1", d1_base, d1_collector), ("XD2", d2_base, d2_collector)):
+    left = base.left - 0.625
+    rect("Metal1", left, base.bottom, base.left + 0.05, base.top)
+    rect("Metal1", left, collector.bottom, collector.left + 0.05, collector.top)
+    straps[name] = rect("Metal1", left, base.bottom, left + 0.32, collector.top)
+cl2_x = straps["XD2"].center().x
+stack("Metal1", "Metal2", cl2_x, q_y, 0.32, 0.5)
+hbar("Metal2", d1_emitter.right - 0.1, cl2_x, q_y, 0.3)
+
+# Rcl under the diodes, its upper head on the D1 strap, its lower head on C1
+rcl_device = devices["XRcl"]
+rcl = sheet.place("rppd", snap(straps["XD2"].left - 1.0), snap(nmos_y + 0.6), w="%gu" % rcl_device.um("w"), l="%gu" % rcl_device.um("l"))
+rcl_low, rcl_high = sheet.boxes(rcl, "Metal1")
+cl1_x = straps["XD1"].center().x
+wire("Metal1", [(rcl_high.center().x, rcl_high.center().y), (rcl_high.center().x, rcl_high.top + 0.5),
+                (cl1_x, rcl_high.top + 0.5), (cl1_x, straps["XD1"].bottom + 0.1)], 0.3)
+
+# VSS: D2 emitter down to the source bus, ring ties of D1, D2 and Q1 on the way
+d2_vss_x = snap(d2_emitter.right - 0.3)
+d1_tie = box(cl1_x + 0.5, d1_outer.bottom, d1_inner.right - 0.2, d1_inner.bottom)
+d2_tie = box(d2_inner.left + 0.6, d2_outer.bottom, d2_inner.right - 0.2, d2_inner.bottom)
+q1_tie = box(q1_inner.left + 0.6, q1_outer.bottom, q1_inner.right - 0.6, q1_inner.bottom)
+for tie_box in (d1_tie, d2_tie, q1_tie):
+    contacts(sheet, tie_box)
+rect("Metal1", d1_tie.right - 0.1, d1_tie.bottom, d2_tie.left + 0.1, d1_tie.top)
+vss_run = snap((n_lower[0] + n_lower[1]) / 2)
+vbar("Metal2", d2_vss_x, vss_run, q_y, 0.5)
+stack("Metal1", "Metal2", d2_vss_x, d2_tie.center().y, 0.5, d2_tie.height())
+q1_vss_x = snap(q1_tie.right - 0.3)
+vbar("Metal2", q1_vss_x, vss_run, q1_tie.center().y, 0.5)
+stack("Metal1", "Metal2", q1_vss_x, q1_tie.center().y, 0.5, q1_tie.height())
+hbar("Metal2", d2_vss_x, active(e1).left, vss_run, 0.5)
+
+# VSS: Q2 emitter down to the source bus on Metal3, and Q2 ring ties at both ends
+for x in (snap(q2_emitter.left + 4.0), snap(q2_emitter.left + 11.0)):
+    stack("Metal2", "Metal3", x, q_y)
+    stack("Metal2", "Metal3", x, vss_run)
+    vbar("Metal3", x, vss_run, q_y, 0.7)
+for side in (box(q2_outer.left, q2_outer.bottom + 0.6, q2_inner.left, q2_outer.top - 0.6),
+             box(q2_inner.right, q2_outer.bottom + 0.6, q2_outer.right, q2_outer.top - 0.6)):
+    contacts(sheet, side)
+q2_tie_x = snap((q2_inner.right + q2_outer.right) / 2)
+stack("Metal1", "Metal2", q2_tie_x, q2_outer.bottom + 0.4, 0.4, 0.5)
+vbar("Metal2", q2_tie_x, n_lower[1] - 0.3, q2_outer.bottom + 0.4, 0.4)
+
+# B2: Q1 emitter to the Q2 base, to the e1 drains and up to the Cb2 top plate
+b2_right = snap(q2_emitter.right + 0.75)
+rect("Metal2", active(e1).right, n_upper[0], b2_right + 0.25, n_upper[1])
+b2_left = snap(q2_base.left - 0.6)
+rect("Metal1", b2_left - 0.25, q2_base.bottom, q2_base.left + 0.1, q2_base.top)
+stack("Metal1", "Metal2", b2_left, q2_base.center().y, 0.5, 0.5)
+wire("Metal2", [(q1_emitter.right - 0.1, q_y), (b2_left, q_y), (b2_left, q2_base.center().y)], 0.5)
+rect("Metal1", q2_base.right - 0.1, q2_base.bottom, b2_right + 0.35, q2_base.top)
+vbar("Metal2", b2_right, (n_upper[0] + n_upper[1]) / 2, q2_base.center().y, 0.5)
+b2_top_y = snap(q2_base.center().y)
+stack("Metal1", "TopMetal1", b2_right, b2_top_y)
+
+# P: Q2 collector onto the Metal4 column
+p_tap_x = snap(q2_collector.right - 0.6)
+p_tap_y = snap(q2_collector.top + 0.75)
+vbar("Metal1", p_tap_x, q2_collector.center().y, p_tap_y, 0.3)
+stack("Metal1", "Metal4", p_tap_x, p_tap_y)
+hbar("Metal4", p_tap_x, p_column_x, p_tap_y, 0.7)
+
+# C1: feed drains up to the Q1 collector, and along Metal3 to the lower head of Rcl
+c1_tap_y = snap(q1_collector.top + 0.7)
+vbar("Metal1", c1_x, q1_collector.center().y, c1_tap_y, 0.3)
+stack("Metal1", "Metal3", c1_x, c1_tap_y)
+vbar("Metal3", c1_x, bias_lower[0] + 0.3, c1_tap_y, 0.6)
+rcl_tap_y = snap(rcl_low.center().y)
+stack("Metal1", "Metal3", rcl_low.center().x, rcl_tap_y, 0.46, 0.7)
+hbar("Metal3", rcl_low.center().x, c1_x, rcl_tap_y, 0.6)
+
+# capacitors of the middle band: Cb1 over the diodes, Cb2 over the PMOS array
+
+cb1_side = devices["XCb1"].um("w") + 1.2
+cb1_plate, cb1_mim, cb1_top = cap("XCb1", 0, snap(max(d1_outer.top, q1_outer.top) + 0.2 - cb1_side))
+cb2_side = devices["XCb2"].um("w") + 1.2
+cb2_plate, cb2_mim, cb2_top = cap("XCb2", snap(well_right - cb2_side), snap(active(e1).top - cb2_side))
+vbar("TopMetal1", b2_right, cb2_top.top - 1.0, b2_top_y, 1.64)
+for x in vss_drops:
+    if x > cb2_plate.left + 0.5:
+        stack("Metal2", "Metal5", x, n_tie.center().y, 0.7, n_tie.height())
+
+# B2: Q1 emitter into the Cb1 bottom plate
+b2_cb1_x = snap(cb1_plate.right - 0.5)
+b2_cb1_y = snap(q_y - 1.6)
+wire("Metal2", [(q1_emitter.left + 0.1, q_y), (b2_cb1_x, q_y), (b2_cb1_x, b2_cb1_y)], 0.5)
+stack("Metal2", "Metal5", b2_cb1_x, b2_cb1_y)
+
+# feedback band: Cf2 on the left, Cf1 on the right, each over its rsil string
+
+band_y = snap(cb1_plate.top + PLATE_GAP)
+cf2_plate, cf2_mim, cf2_top = cap("XCf2", 0, band_y)
+cf1_plate, cf1_mim, cf1_top = cap("XCf1", cf2_plate.right + PLATE_GAP, band_y)
+
+rf2 = chain("XRf2", "B1")
+rf1 = chain("XRf1", "N1")
+longest = max(device.um("l") for device in rf1 + rf2)
+string_y = snap(band_y + (cf2_plate.height() - longest) / 2)
+rf2_x = snap(cf2_plate.right - 1.5 - (len(rf2) - 1) * RSIL_PITCH - 0.5)
+b1_head, rf2_n1 = string(sheet, [(one.um("w"), one.um("l")) for one in rf2], rf2_x, string_y, RSIL_PITCH)
+rf1_x = snap(cf1_plate.left + 0.6)
+rf1_n1, p_head = string(sheet, [(one.um("w"), one.um("l")) for one in rf1], rf1_x, string_y, RSIL_PITCH)
+
+# The well spans the whole N1 plate of Cf2, so that it faces B2 rather than the substrate, but only
+# the string under the P plate of Cf1, which would otherwise gain capacitance to B2.
+trans_top = max(sheet.boxes(inst, "TRANS")[0].top for inst in (d1, d2, q1, q2))
+well_bottom = snap(trans_top + TRANS_TO_WELL + 0.05)
+well_split = snap(rf1_x - 1.0)
+well = pya.Region()
+for part in (box(-1.0, well_bottom, well_split, cf2_plate.top), box(well_split, string_y - 1.2, p_head.right + 0.8, p_head.top + 0.9)):
+    well.insert(part.to_itype(sheet.layout.dbu))
+well.merge()
+sheet.top.shapes(sheet.layer("NWell")).insert(well)
+# nBuLay:block over the whole well: the deck grows a buried layer under wide NWell, and RES would notch it
+sheet.top.shapes(sheet.layer("nBuLayBlock")).insert(well)
+
+# B2 well tie on the left edge of the well, down into the Cb1 bottom plate
+well_tie = tie(sheet, box(rf2_x - 1.9, string_y, rf2_x - 1.5, string_y + 7.4), "n")
+well_tap_x = snap(well_tie.center().x)
+vbar("Metal1", well_tap_x, well_tie.bottom + 0.2, cb1_plate.top - 0.5, 0.4)
+stack("Metal1", "Metal5", well_tap_x, snap(cb1_plate.top - 0.5))
+
+# N1: the two string ends, into the Cf2 plate, and the Cf1 top plate through a Cf2 tab
+rect("Metal1", rf2_n1.left, rf2_n1.bottom, rf1_n1.right, rf2_n1.top)
+n1_stack_x = snap(rf2_n1.right + 0.6)
+stack("Metal1", "Metal5", n1_stack_x, snap(rf2_n1.center().y))
+# The TopVia1 pad keeps the 1.64 of TM1.b from the Cf2 top plate, which is wider than the 0.6 of MIM.e.
+n1_via_x = snap(cf2_plate.right - 1.0)
+n1_via_y = snap(cf2_top.bottom - 1.64 - 0.82 - 0.05)
+rect("Metal5", cf2_plate.right - 2.0, n1_via_y - 0.5, cf2_plate.right, cf2_plate.bottom + 0.1)
+stack("Metal5", "TopMetal1", n1_via_x, n1_via_y, 0.7, 0.7)
+n1_drop_x = snap(cf1_mim.left + 1.8)
+wire("TopMetal1", [(n1_via_x, n1_via_y), (n1_drop_x, n1_via_y), (n1_drop_x, cf1_top.bottom + 1.0)], 1.64)
+
+# P: Rf1 end into the Cf1 plate, the column up to the plate
+stack("Metal1", "Metal5", p_head.center().x, snap(p_head.center().y), 0.46, 0.7)
+plate_tap_y = snap(cf1_plate.bottom + 1.0)
+vbar("Metal4", p_column_x, p_bus_y, plate_tap_y, 1.0)
+stack("Metal4", "Metal5", p_column_x, plate_tap_y)
+label("Metal4", "P", box(p_column_x - 0.4, p_tap_y + 1.0, p_column_x + 0.4, p_tap_y + 2.0))
+
+# B1: Cb1 and Cf2 top plates, a stack right of Cb1, the Q1 base, the Rf2 end and the ish drain
+bridge_x = snap(cb1_mim.left + 4.0)
+vbar("TopMetal1", bridge_x, cb1_top.top - 1.0, cf2_top.bottom + 1.0, 1.64)
+b1_stack_x = snap(q1_outer.left - 0.3)
+b1_stack_y = snap(cb1_mim.top - 2.0)
+if b1_stack_x < cb1_mim.right + 0.6 + 0.82:
+    raise ValueError("the B1 stack comes within 0.6 of the Cb1 MIM")
+hbar("TopMetal1", cb1_top.right - 1.0, b1_stack_x, b1_stack_y, 1.64)
+stack("Metal1", "TopMetal1", b1_stack_x, b1_stack_y)
+rect("Metal1", b1_stack_x - 0.15, q1_base.bottom, q1_base.left + 0.1, q1_base.top)
+b1_over_y = snap(max(d2_outer.top, q1_outer.top) + 0.5)
+wire("Metal1", [(b1_head.center().x, b1_head.center().y), (b1_head.center().x, b1_over_y), (b1_stack_x, b1_over_y),
+                (b1_stack_x, q1_base.center().y)], 0.3)
+b1_run_y = snap(q_y + 1.6)
+stack("Metal3", "Metal4", b1_x, b1_run_y)
+vbar("Metal3", b1_x, bias_lower[0] + 0.3, b1_run_y, 0.6)
+wire("Metal4", [(b1_x, b1_run_y), (b1_stack_x, b1_run_y), (b1_stack_x, b1_stack_y)], 0.6)
+
+sheet.write(output)  # noqa: F821 (set by -rd)
+print("hohga_core bbox", sheet.top.dbbox())
