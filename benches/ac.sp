@@ -3,6 +3,7 @@
 vdd vdd 0 {vdd}
 ibias ibias 0 20u
 xdut p vdd 0 ibias hohga_core
+.include nodeset.inc
 iin 0 p dc 0 ac 1
 .control
 ac dec 50 1e5 2e10

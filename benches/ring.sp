@@ -3,6 +3,7 @@
 vdd vdd 0 {vdd}
 ibias ibias 0 20u
 xdut p vdd 0 ibias hohga_core
+.include nodeset.inc
 iin 0 p pulse(0 100u 10n 0.1n 0.1n 1n 1)
 .control
 save v(p) @q.xdut.xq2.qnpn13g2[ic]

@@ -3,6 +3,7 @@
 vdd vdd 0 {vdd}
 ibias ibias 0 20u
 xdut p vdd 0 ibias hohga_core
+.include nodeset.inc
 .control
 op
 let idd_max_ma = -i(vdd)*1e3

@@ -18,7 +18,13 @@ proc run_bench {bench case} {
     file mkdir $folder
     spiceinit $folder
     set stream [open [file join $::root benches $bench.sp]]
-    set lines [lrange [split [read $stream] \n] 1 end]
+    set lines {}
+    foreach line [lrange [split [read $stream] \n] 1 end] {
+        if {[regexp {^\.include\s+(\S+)$} $line -> file] && [file exists [file join $::root benches $file]]} {
+            set line ".include [file join $::root benches $file]"
+        }
+        lappend lines $line
+    }
     close $stream
     set deck [open [file join $folder deck.sp] w]
     puts $deck "* $bench on $case"
