@@ -126,15 +126,21 @@ proc size::rsil_string {r w longest} {
 
 proc size::micron {x} { format %.2fu [expr {round($x*1e8)/100.0}] }
 
-# Hybrid-pi values of Q1 and Q2 from an ngspice operating point of the core
-proc size::operating_point {netlist folder} {
+# A run folder's .spiceinit: one thread, the kit's OSDI models and model folder
+proc size::spiceinit {folder} {
     file mkdir $folder
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
     set init [open [file join $folder .spiceinit] w]
     puts $init "set num_threads=1"
     foreach osdi [lsort [glob -directory [file join $kit osdi] *.osdi]] { puts $init "osdi '$osdi'" }
-    puts $init "setcs sourcepath = ( \$sourcepath $kit/models )"
+    puts $init "setcs sourcepath = ( \$sourcepath [file join $kit models] )"
     close $init
+    return $kit
+}
+
+# Hybrid-pi values of Q1 and Q2 from an ngspice operating point of the core
+proc size::operating_point {netlist folder} {
+    set kit [spiceinit $folder]
     set deck [open [file join $folder op.sp] w]
     puts $deck "* hohga_core operating point for the first sizing"
     foreach {file section} {cornerMOShv.lib mos_tt cornerHBT.lib hbt_typ cornerRES.lib res_typ cornerCAP.lib cap_typ} {

@@ -1,14 +1,6 @@
 # Shared by the tests: run one of the sign-off decks with a stand-in for the cell
 set root [file dirname [file dirname [file normalize [info script]]]]
-
-proc spiceinit {folder} {
-    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-    set stream [open [file join $folder .spiceinit] w]
-    puts $stream "set num_threads=1"
-    foreach osdi [lsort [glob -directory [file join $kit osdi] *.osdi]] { puts $stream "osdi '$osdi'" }
-    puts $stream "setcs sourcepath = ( \$sourcepath [file join $kit models] )"
-    close $stream
-}
+source [file join $root tcl size_core.tcl]
 
 # Values printed as "name = number" by the deck benches/BENCH.sp run on tests/cases/CASE.sp.
 # Any ngspice error, or a deck that prints nothing, is an error here.
@@ -16,7 +8,7 @@ proc run_bench {bench case} {
     set folder [file join $::root build tests ${bench}_$case]
     file delete -force $folder
     file mkdir $folder
-    spiceinit $folder
+    size::spiceinit $folder
     set stream [open [file join $::root benches $bench.sp]]
     set lines {}
     foreach line [lrange [split [read $stream] \n] 1 end] {

@@ -2,7 +2,6 @@
 package require tcltest 2
 namespace import tcltest::*
 source [file join [file dirname [info script]] lib.tcl]
-source [file join $root tcl size_core.tcl]
 
 set stream [open [file join $root tests fixtures thesis_case1.txt]]
 set case {}
