@@ -99,8 +99,12 @@ Findings of the design review
    * - 13
      - The CI budget rests on an extracted AC sweep taking under about 2 s, which was not known.
      - low
-     - Time one sweep on the first extracted core before the trim search is written.
-     - The timing of the extracted core, given below.
+     - Time one sweep on the first extracted core before the trim search is written. The sweep
+       needs nodesets for its operating point (``benches/nodeset.inc``): from zero, Newton fails and
+       ngspice falls back to gmin stepping, 470 iterations over the 330 extracted MOS fingers.
+     - One ac deck on ``build/extracted/hohga_core.spice`` at tt, run three times with plain
+       ``ngspice -b``: 0.67 to 0.74 s wall with the nodesets, 12.9 to 14.0 s without. The whole
+       of ``.ci/run`` on commit e76bc9a, sign-off included, took 79 s.
 
 Cases of the second review of the plan
 --------------------------------------

@@ -97,3 +97,95 @@ smaller (Rf1 = Rpi1 C1/Cf1), so there is less rsil body capacitance and the band
 with Cb2 = 1.8 pF the schematic gave L from 3.95 to 5.04 nH between 100 MHz and 1 GHz, and with
 2.2 pF it gives 4.50 to 5.17 nH. Above about 2.4 pF the exact L cannot reach the target, because
 (C1 + C2)/(gm1 gm2) alone exceeds it.
+
+Figures after extraction
+------------------------
+
+From the sign-off run of ``.ci/run`` on commit e76bc9a (signoff 1.6c, ``signoff run
+signoff/hohga.toml``, Magic extraction with capacitance only, 832 fF of wiring). The core has no
+trim, so every corner runs at the same fixed currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - L min, nH
+     - L max, nH
+     - L at 500 MHz, nH
+     - Q at 500 MHz
+     - Re(Z) min to 2 GHz, ohm
+     - Re(Z) min 2 to 20 GHz, ohm
+     - IDD, mA
+     - V(P), V
+     - VBC1, V
+   * - tt
+     - 4.74
+     - 5.37
+     - 5.21
+     - 0.90
+     - 14.2
+     - 3.20
+     - 3.32
+     - 1.02
+     - -0.045
+   * - slow_cold
+     - 4.40
+     - 4.87
+     - 4.77
+     - 0.92
+     - 13.0
+     - 3.11
+     - 3.31
+     - 1.21
+     - -0.064
+   * - slow_hot
+     - 6.99
+     - 8.32
+     - 7.87
+     - 0.99
+     - 17.5
+     - 2.51
+     - 3.32
+     - 0.75
+     - -0.031
+   * - fast_cold
+     - 2.57
+     - 2.97
+     - 2.95
+     - 0.74
+     - 11.0
+     - 4.49
+     - 3.32
+     - 1.31
+     - -0.053
+   * - fast_hot
+     - 5.01
+     - 5.80
+     - 5.57
+     - 0.88
+     - 15.4
+     - 3.32
+     - 3.32
+     - 0.88
+     - -0.027
+
+The highest VCE of any HBT is Q2's, that is V(P), 1.31 V at fast_cold against the 1.4 V limit.
+L spans 2.6 to 8.3 nH over the corners, the T-squared law of design review finding 2, which the
+trim DAC and the PTAT IC1 are to remove. Q at 500 MHz is under 1 at every corner, the flat-design
+bound of finding 10. Re(Z) from 2 to 20 GHz stays at 2.5 ohm or more, and a pulse into the open
+port dies out at every corner: the ringing from 3 to 5 us is under 1e-7 of that in the first
+microsecond at P and under 1e-6 in IC2.
+
+Extraction lowers Re(Z) above 2 GHz from about 11 ohm in the schematic to about 3 ohm, and raises
+L at 500 MHz at tt from 5.04 to 5.21 nH. The extraction adds only wiring capacitance (832 fF in
+all, no wire resistance); which node's share moves these figures most was not studied.
+
+Layout
+------
+
+``layout/hohga_core.py`` draws the cell from SG13_dev PCells and reads every device size from the
+netlist that xschem writes, so the layout follows the schematic. The bounding box is 70.0 um by
+82.75 um (5792 um2). The PMOS mirrors sit in one VDD well at the bottom with Cb2 above them, the
+NMOS row and the HBTs in the middle, and Cf2 and Cf1 at the top, each over its own rsil string.
+Both strings lie in one NWell tied to B2, so their body capacitance goes to B2. Every finger of
+the large mirrors is a 4 um / 1 um unit, drawn as several PCell instances that LVS merges.
