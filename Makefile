@@ -22,9 +22,11 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) -o build/netlist $<
 	@test -s $@
 
+# The kit's PCell library preprocesses its code through a fixed file name in the temporary
+# folder, so layout builds that run at once (sign-off's fault copies) each get their own.
 build/gds/%.gds: layout/%.py layout/draw.py build/netlist/%.spice
-	@mkdir -p build/gds
-	klayout -zz -r $< -rd netlist=build/netlist/$*.spice -rd output=$@
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) klayout -zz -r $< -rd netlist=build/netlist/$*.spice -rd output=$@
 	@test -s $@
 
 signoff: netlists layout
