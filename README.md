@@ -58,6 +58,9 @@ needs and does not contain. `.ci/run` installs the Debian packages and checks fo
     make signoff    # builds every netlist and layout from source, then runs signoff run signoff/hohga.toml
     make test       # the tests of our own benches and scripts (tclsh tests/all.tcl)
 
+`make sizing` runs the first sizing of the core again and rewrites `tcl/size_core.txt`, whose
+values the schematic carries.
+
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
