@@ -70,8 +70,8 @@ V(P) = VBE1 + VBE2 - Ish (Rf1 + Rf2), and Q2 sinks IC2 = I(M_c2) + Ish because t
 the network, Q1 and Q2 holds P. Ish is set to 0.65 V/(Rf1 + Rf2), which puts V(P) at about 1.0 V.
 
 The clamp feeds 0.4 mA into C1, of which Q1 takes 0.3 mA and the two diodes the rest. The rppd in
-series with the diodes adds about 0.15 V, so that C1 stays above B1 although the diodes run at a
-third of Q1's current density and a tenth of Q2's.
+series with the diodes (about 1.2 kohm) adds about 0.12 V, so that C1 stays above B1 although the
+diodes run at about a third of the current density of Q1 and of each emitter of Q2.
 
 Sizing
 ------

@@ -156,7 +156,6 @@ proc size::operating_point {netlist folder} {
     }
     puts $deck ".endc\n.end"
     close $deck
-    set env(SPICE_USERINIT_DIR) [file normalize $folder]
     set ::env(SPICE_USERINIT_DIR) [file normalize $folder]
     set ::env(OMP_NUM_THREADS) 1
     if {[catch {exec ngspice -b [file join $folder op.sp] 2>@1} log]} {
