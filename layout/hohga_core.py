@@ -12,7 +12,7 @@ import pya
 
 sys.dont_write_bytecode = True  # keep layout/ free of __pycache__
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Sheet, contacts, gate_bar, read_subckt, snap, strap, string, tie  # noqa: E402
+from draw import Sheet, contacts, gate_bar, read_subckt, snap, snap_box, strap, string, tie  # noqa: E402
 
 CELL = "hohga_core"
 MOST_FINGERS = 30
@@ -21,6 +21,11 @@ PLATE_GAP = 0.7
 RSIL_PITCH = 0.68
 RING_GAP = 0.8
 TRANS_TO_WELL = 1.21
+PLATE_SPACE = 0.25
+EMITTER_SPACE = 0.22
+C1_LANE = 0.25
+B1_ISLAND = 3.6
+B2_ISLAND = 6.0
 
 devices = read_subckt(netlist, CELL)  # noqa: F821 (set by -rd)
 sheet = Sheet(CELL)
@@ -81,6 +86,13 @@ def ring_span(name):
     return outer.left, outer.right
 
 
+def emitter_span(name):
+    """Left and right edge of the Metal2 emitter bar of a device's npn13G2, relative to its origin."""
+    cell = sheet.variant("npn13G2", Nx=devices[name].count("Nx"))
+    bar = pya.Region(pya.RecursiveShapeIterator(sheet.layout, cell, sheet.layer("Metal2"))).merged().bbox().to_dtype(sheet.layout.dbu)
+    return bar.left, bar.right
+
+
 def terminals(inst):
     """(base bar, collector bar, emitter bar) of an npn13G2."""
     base, collector = sheet.boxes(inst, "Metal1", 2)
@@ -136,10 +148,19 @@ def box(x1, y1, x2, y2):
 # HBT row, left to right: D1 and D2 under Cb1, Q1, Q2 over the NMOS row
 
 hbt_x, edge = {}, 0.2
-for name, gap in (("XD1", 0.0), ("XD2", RING_GAP), ("XQ1", RING_GAP), ("XQ2", 1.8)):
+for name, gap in (("XD1", 0.0), ("XD2", RING_GAP)):
     left, right = ring_span(name)
     hbt_x[name] = snap(edge + gap - left)
     edge = hbt_x[name] + right
+
+# Q1 and Q2 leave room for the via stacks of B1 (between the Cb1 plate and Q1) and of B2 (between
+# the two HBTs), each one bar width plus its Metal2 space clear of the emitter bars.
+cb1_side = snap(devices["XCb1"].um("w") + 1.2)
+b1_island_left = snap(cb1_side + PLATE_SPACE)
+q1_emitter_left, q1_emitter_right = emitter_span("XQ1")
+q2_emitter_left = emitter_span("XQ2")[0]
+hbt_x["XQ1"] = snap(max(edge + RING_GAP - ring_span("XQ1")[0], b1_island_left + B1_ISLAND + EMITTER_SPACE - q1_emitter_left))
+hbt_x["XQ2"] = snap(hbt_x["XQ1"] + q1_emitter_right + C1_LANE + B2_ISLAND + EMITTER_SPACE - q2_emitter_left)
 
 # PMOS array: rows of XM_c2 on the left and its cascode XM_c2c on the right
 
@@ -294,7 +315,6 @@ vss_drops = [snap(active(e1).left + active(e1).width() * k / 4) for k in range(1
 for x in vss_drops:
     stack("Metal1", "Metal2", x, n_tie.center().y, 0.7, n_tie.height())
     rect("Metal2", x - 0.35, n_tie.center().y, x + 0.35, n_lower[0] + 0.3)
-label("Metal1", "VSS", box(n_tie.left + 0.2, n_tie.bottom, n_tie.left + 1.2, n_tie.top))
 
 # HBT row: D1 and D2 under Cb1, then Q1 and Q2
 
@@ -329,48 +349,17 @@ wire("Metal1", [(rcl_high.center().x, rcl_high.center().y), (rcl_high.center().x
 d2_vss_x = snap(d2_emitter.right - 0.3)
 d1_tie = box(cl1_x + 0.5, d1_outer.bottom, d1_inner.right - 0.2, d1_inner.bottom)
 d2_tie = box(d2_inner.left + 0.6, d2_outer.bottom, d2_inner.right - 0.2, d2_inner.bottom)
-q1_tie = box(q1_inner.left + 0.6, q1_outer.bottom, q1_inner.right - 0.6, q1_inner.bottom)
+q1_tie = box(q1_inner.left + 0.6, q1_outer.bottom, q1_emitter.center().x + 0.5, q1_inner.bottom)
 for tie_box in (d1_tie, d2_tie, q1_tie):
     contacts(sheet, tie_box)
 rect("Metal1", d1_tie.right - 0.1, d1_tie.bottom, d2_tie.left + 0.1, d1_tie.top)
 vss_run = snap((n_lower[0] + n_lower[1]) / 2)
 vbar("Metal2", d2_vss_x, vss_run, q_y, 0.5)
 stack("Metal1", "Metal2", d2_vss_x, d2_tie.center().y, 0.5, d2_tie.height())
-q1_vss_x = snap(q1_tie.right - 0.3)
+q1_vss_x = snap(q1_tie.left + 0.3)
 vbar("Metal2", q1_vss_x, vss_run, q1_tie.center().y, 0.5)
 stack("Metal1", "Metal2", q1_vss_x, q1_tie.center().y, 0.5, q1_tie.height())
 hbar("Metal2", d2_vss_x, active(e1).left, vss_run, 0.5)
-
-# VSS: Q2 emitter down to the source bus on Metal3, and Q2 ring ties at both ends
-for x in (snap(q2_emitter.left + 4.0), snap(q2_emitter.left + 11.0)):
-    stack("Metal2", "Metal3", x, q_y)
-    stack("Metal2", "Metal3", x, vss_run)
-    vbar("Metal3", x, vss_run, q_y, 0.7)
-for side in (box(q2_outer.left, q2_outer.bottom + 0.6, q2_inner.left, q2_outer.top - 0.6),
-             box(q2_inner.right, q2_outer.bottom + 0.6, q2_outer.right, q2_outer.top - 0.6)):
-    contacts(sheet, side)
-q2_tie_x = snap((q2_inner.right + q2_outer.right) / 2)
-stack("Metal1", "Metal2", q2_tie_x, q2_outer.bottom + 0.4, 0.4, 0.5)
-vbar("Metal2", q2_tie_x, n_lower[1] - 0.3, q2_outer.bottom + 0.4, 0.4)
-
-# B2: Q1 emitter to the Q2 base, to the e1 drains and up to the Cb2 top plate
-b2_right = snap(q2_emitter.right + 0.75)
-rect("Metal2", active(e1).right, n_upper[0], b2_right + 0.25, n_upper[1])
-b2_left = snap(q2_base.left - 0.6)
-rect("Metal1", b2_left - 0.25, q2_base.bottom, q2_base.left + 0.1, q2_base.top)
-stack("Metal1", "Metal2", b2_left, q2_base.center().y, 0.5, 0.5)
-wire("Metal2", [(q1_emitter.right - 0.1, q_y), (b2_left, q_y), (b2_left, q2_base.center().y)], 0.5)
-rect("Metal1", q2_base.right - 0.1, q2_base.bottom, b2_right + 0.35, q2_base.top)
-vbar("Metal2", b2_right, (n_upper[0] + n_upper[1]) / 2, q2_base.center().y, 0.5)
-b2_top_y = snap(q2_base.center().y)
-stack("Metal1", "TopMetal1", b2_right, b2_top_y)
-
-# P: Q2 collector onto the Metal4 column
-p_tap_x = snap(q2_collector.right - 0.6)
-p_tap_y = snap(q2_collector.top + 0.75)
-vbar("Metal1", p_tap_x, q2_collector.center().y, p_tap_y, 0.3)
-stack("Metal1", "Metal4", p_tap_x, p_tap_y)
-hbar("Metal4", p_tap_x, p_column_x, p_tap_y, 0.7)
 
 # C1: feed drains up to the Q1 collector, and along Metal3 to the lower head of Rcl
 c1_tap_y = snap(q1_collector.top + 0.7)
@@ -383,20 +372,83 @@ hbar("Metal3", rcl_low.center().x, c1_x, rcl_tap_y, 0.6)
 
 # capacitors of the middle band: Cb1 over the diodes, Cb2 over the PMOS array
 
-cb1_side = devices["XCb1"].um("w") + 1.2
 cb1_plate, cb1_mim, cb1_top = cap("XCb1", 0, snap(max(d1_outer.top, q1_outer.top) + 0.2 - cb1_side))
 cb2_side = devices["XCb2"].um("w") + 1.2
 cb2_plate, cb2_mim, cb2_top = cap("XCb2", snap(well_right - cb2_side), snap(active(e1).top - cb2_side))
-vbar("TopMetal1", b2_right, cb2_top.top - 1.0, b2_top_y, 1.64)
 for x in vss_drops:
     if x > cb2_plate.left + 0.5:
         stack("Metal2", "Metal5", x, n_tie.center().y, 0.7, n_tie.height())
 
-# B2: Q1 emitter into the Cb1 bottom plate
-b2_cb1_x = snap(cb1_plate.right - 0.5)
-b2_cb1_y = snap(q_y - 1.6)
-wire("Metal2", [(q1_emitter.left + 0.1, q_y), (b2_cb1_x, q_y), (b2_cb1_x, b2_cb1_y)], 0.5)
-stack("Metal2", "Metal5", b2_cb1_x, b2_cb1_y)
+# The loop of Cb2, Q2's base and Q2's emitter is the gyrated capacitance, and every ohm in series
+# with Cb2 adds about omega^2 L R Cb2 to Re(Z). So Cb2's bottom plate runs on Metal5 over Q2 and
+# comes down onto the emitter bar through a via field at every level, and B2 rises to the top
+# plate through one wide stack between Q1 and Q2, where Q1's emitter and Q2's base meet.
+
+# B2: Metal1 and Metal2 band along Q2's base, Q1's emitter, the e1 drains, and the stack
+b2_island = snap_box(box(q1_emitter.right + C1_LANE, n_upper[0], q2_emitter.left - EMITTER_SPACE, q2_outer.top - 0.2))
+b2_band = snap_box(box(b2_island.right - 0.5, q2_inner.bottom + 0.15, q2_base.right, q2_emitter.bottom - EMITTER_SPACE))
+rect("Metal1", b2_band.left, b2_band.bottom, q2_base.right, q2_base.top)
+rect("Metal1", b2_island.left, snap(active(e1).top + 0.6), b2_island.right, b2_island.top)
+sheet.box("Metal2", b2_band)
+sheet.box("Metal2", b2_island)
+rect("Metal2", q1_emitter.right - 0.1, q1_emitter.bottom, b2_island.left + 0.1, q1_emitter.top)
+
+# The PCell strap of Q1's emitter has two columns of Via1 and is most of the B2 resistance, so its
+# Metal1 is widened to the bar and a column of cuts added on each side, at the PCell's row pitch
+# and just over 0.29 from its cuts, so that the columns do not join its array (V1.b1).
+rect("Metal1", q1_emitter.left, q1_emitter.bottom, q1_emitter.right, q1_emitter.top)
+cut_rows = sorted({(cut.bottom, cut.top) for cut in sheet.boxes(q1, "Via1") if q1_emitter.contains(cut.center())})
+for bottom, top in cut_rows:
+    for x in (q1_emitter.center().x - 0.79, q1_emitter.center().x + 0.6):
+        rect("Via1", x, bottom, x + 0.19, top)
+sheet.via("Metal1", "Metal2", box(q2_base.left, b2_band.bottom, b2_band.right, q2_base.top))
+sheet.via("Metal1", "Metal2", box(b2_island.left, snap(active(e1).top + 0.6), b2_island.right, b2_island.top))
+for lower, upper in (("Metal2", "Metal3"), ("Metal3", "Metal4"), ("Metal4", "Metal5"), ("Metal5", "TopMetal1")):
+    sheet.box(upper, b2_island)
+    sheet.via(lower, upper, b2_island)
+
+# B2 on TopMetal1 over the shielded part of Q2 to the top plate of Cb2
+rect("TopMetal1", b2_island.left, snap(cb2_top.top - 3.0), cb2_top.left + 4.0, q2_emitter.bottom)
+
+# VSS: Metal3, Metal4 and Metal5 fields over Q2 from its emitter bar down to the NMOS source bus,
+# the Metal5 field joined to the Cb2 plate
+vss_field = snap_box(box(b2_island.right + EMITTER_SPACE, n_lower[0], q2_outer.right, q2_emitter.top))
+for name in ("Metal3", "Metal4"):
+    sheet.box(name, vss_field)
+rect("Metal5", vss_field.left, cb2_plate.top - 1.0, vss_field.right, vss_field.top)
+sheet.via("Metal2", "Metal3", box(q2_emitter.left, q2_emitter.bottom, q2_emitter.right, q2_emitter.top))
+sheet.via("Metal2", "Metal3", box(vss_field.left, n_lower[0], vss_field.right, n_lower[1]))
+sheet.via("Metal3", "Metal4", vss_field)
+sheet.via("Metal4", "Metal5", box(vss_field.left, cb2_plate.top - 1.0, vss_field.right, vss_field.top))
+label("Metal3", "VSS", box(q2_emitter.center().x - 0.5, q2_emitter.bottom, q2_emitter.center().x + 0.5, q2_emitter.top))
+
+# Q2's ring tied on its right side, up into the Metal3 field
+q2_tie = box(q2_inner.right, q2_outer.bottom + 0.6, q2_outer.right, q2_emitter.top - 0.2)
+contacts(sheet, q2_tie)
+sheet.box("Metal2", q2_tie)
+sheet.via("Metal1", "Metal2", q2_tie)
+sheet.via("Metal2", "Metal3", q2_tie)
+
+# P: Q2's collector bar widened over the ring, and Metal2 and Metal3 bands to the column
+p_band = snap_box(box(q2_collector.left, q2_emitter.top + EMITTER_SPACE, p_column_x + 0.5, q2_outer.top))
+rect("Metal1", q2_collector.left, q2_collector.bottom, q2_collector.right, q2_inner.top - 0.15)
+sheet.box("Metal2", p_band)
+sheet.box("Metal3", p_band)
+sheet.via("Metal1", "Metal2", box(q2_collector.left, p_band.bottom, q2_collector.right, q2_inner.top - 0.15))
+sheet.via("Metal2", "Metal3", p_band)
+label("Metal3", "P", box(q2_collector.center().x - 0.5, p_band.bottom, q2_collector.center().x + 0.5, p_band.top))
+
+# B1: the stack between Cb1 and Q1, from Q1's base up into the Cb1 top plate
+b1_island = snap_box(box(b1_island_left, q1_inner.bottom + 0.25, q1_emitter.left - EMITTER_SPACE, q1_outer.top - 0.2))
+rect("Metal1", b1_island.left, b1_island.bottom, q1_base.right, q1_base.top)
+for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
+    sheet.box(name, b1_island)
+for lower, upper in zip(("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"), ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")):
+    sheet.via(lower, upper, b1_island)
+rect("TopMetal1", cb1_top.right - 1.0, b1_island.bottom, b1_island.right, min(b1_island.top, cb1_top.top))
+
+# B2: Cb1's bottom plate on Metal5, under the B1 stack, into the B2 stack
+rect("Metal5", cb1_plate.right - 1.0, b2_island.bottom, b2_island.left + 1.0, snap(b1_island.bottom - PLATE_SPACE))
 
 # feedback band: Cf2 on the left, Cf1 on the right, each over its rsil string
 
@@ -436,38 +488,33 @@ stack("Metal1", "Metal5", well_tap_x, snap(cb1_plate.top - 0.5))
 rect("Metal1", rf2_n1.left, rf2_n1.bottom, rf1_n1.right, rf2_n1.top)
 n1_stack_x = snap(rf2_n1.right + 0.6)
 stack("Metal1", "Metal5", n1_stack_x, snap(rf2_n1.center().y))
-# The TopVia1 pad keeps the 1.64 of TM1.b from the Cf2 top plate, which is wider than the 0.6 of MIM.e.
-n1_via_x = snap(cf2_plate.right - 1.0)
-n1_via_y = snap(cf2_top.bottom - 1.64 - 0.82 - 0.05)
-rect("Metal5", cf2_plate.right - 2.0, n1_via_y - 0.5, cf2_plate.right, cf2_plate.bottom + 0.1)
-stack("Metal5", "TopMetal1", n1_via_x, n1_via_y, 0.7, 0.7)
+# N1 sits in series between Cf1 and Cf2, so the tab carries a field of TopVia1 rather than one cut.
+# The pad keeps the 1.64 of TM1.b from the Cf2 top plate, which is wider than the 0.6 of MIM.e.
+n1_tab = rect("Metal5", cf2_plate.right - 4.0, q2_emitter.top + 0.25, cf2_plate.right, cf2_plate.bottom + 0.1)
+n1_pad = rect("TopMetal1", n1_tab.left, n1_tab.bottom, n1_tab.right, cf2_top.bottom - 1.64)
+sheet.via("Metal5", "TopMetal1", n1_pad)
 n1_drop_x = snap(cf1_mim.left + 1.8)
-wire("TopMetal1", [(n1_via_x, n1_via_y), (n1_drop_x, n1_via_y), (n1_drop_x, cf1_top.bottom + 1.0)], 1.64)
+rect("TopMetal1", n1_pad.left, n1_pad.bottom, n1_drop_x + 0.82, n1_pad.top)
+vbar("TopMetal1", n1_drop_x, n1_pad.center().y, cf1_top.bottom + 1.0, 1.64)
 
-# P: Rf1 end into the Cf1 plate, the column up to the plate
+# P: Rf1 end into the Cf1 plate, and a wide Metal4 column from the P band up under the plate
 stack("Metal1", "Metal5", p_head.center().x, snap(p_head.center().y), 0.46, 0.7)
-plate_tap_y = snap(cf1_plate.bottom + 1.0)
-vbar("Metal4", p_column_x, p_bus_y, plate_tap_y, 1.0)
-stack("Metal4", "Metal5", p_column_x, plate_tap_y)
-label("Metal4", "P", box(p_column_x - 0.4, p_tap_y + 1.0, p_column_x + 0.4, p_tap_y + 2.0))
+vbar("Metal4", p_column_x, p_bus_y, p_band.bottom, 1.0)
+p_column = rect("Metal4", p_column_x - 2.0, p_band.bottom, p_column_x + 0.5, cf1_plate.bottom + 2.7)
+sheet.via("Metal3", "Metal4", box(p_column.left, p_band.bottom, p_column.right, p_band.top))
+sheet.via("Metal4", "Metal5", box(p_column.left, cf1_plate.bottom + 0.2, p_column.right, p_column.top))
 
-# B1: Cb1 and Cf2 top plates, a stack right of Cb1, the Q1 base, the Rf2 end and the ish drain
+# B1: Cb1 and Cf2 top plates, the Rf2 end and the ish drain into the B1 stack
 bridge_x = snap(cb1_mim.left + 4.0)
 vbar("TopMetal1", bridge_x, cb1_top.top - 1.0, cf2_top.bottom + 1.0, 1.64)
-b1_stack_x = snap(q1_outer.left - 0.3)
-b1_stack_y = snap(cb1_mim.top - 2.0)
-if b1_stack_x < cb1_mim.right + 0.6 + 0.82:
-    raise ValueError("the B1 stack comes within 0.6 of the Cb1 MIM")
-hbar("TopMetal1", cb1_top.right - 1.0, b1_stack_x, b1_stack_y, 1.64)
-stack("Metal1", "TopMetal1", b1_stack_x, b1_stack_y)
-rect("Metal1", b1_stack_x - 0.15, q1_base.bottom, q1_base.left + 0.1, q1_base.top)
+b1_column_x = snap(b1_island.center().x)
 b1_over_y = snap(max(d2_outer.top, q1_outer.top) + 0.5)
-wire("Metal1", [(b1_head.center().x, b1_head.center().y), (b1_head.center().x, b1_over_y), (b1_stack_x, b1_over_y),
-                (b1_stack_x, q1_base.center().y)], 0.3)
+wire("Metal1", [(b1_head.center().x, b1_head.center().y), (b1_head.center().x, b1_over_y), (b1_column_x, b1_over_y),
+                (b1_column_x, b1_island.top - 0.3)], 0.3)
 b1_run_y = snap(q_y + 1.6)
 stack("Metal3", "Metal4", b1_x, b1_run_y)
 vbar("Metal3", b1_x, bias_lower[0] + 0.3, b1_run_y, 0.6)
-wire("Metal4", [(b1_x, b1_run_y), (b1_stack_x, b1_run_y), (b1_stack_x, b1_stack_y)], 0.6)
+hbar("Metal4", b1_x, b1_column_x, b1_run_y, 0.6)
 
 sheet.write(output)  # noqa: F821 (set by -rd)
 print("hohga_core bbox", sheet.top.dbbox())

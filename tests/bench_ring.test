@@ -20,6 +20,18 @@ test ring-growing {a negative resistance gives about exp(4 us/tau), far over 1} 
     list [near [dict get $v ring_p_ratio] $expected 0.2] [expr {[dict get $v ring_ic2_ratio] > 1}]
 } -result {1 1}
 
+# The pulse puts 100 fC on 1 nF, 0.1 mV, long before the 5 MHz ring turns.
+test ring-peak-rise {the peak excursion of P is the rise when it is the larger} -body {
+    set v [run_bench ring ring_decaying]
+    near [dict get $v ring_p_peak_mv] 0.1 0.03
+} -result 1
+
+# 300 fC drawn out 10 ns later leaves 0.1 exp(-10 ns/0.5 us) - 0.3 mV.
+test ring-peak-dip {the peak excursion of P is the dip when it is the larger} -body {
+    set v [run_bench ring ring_dip]
+    near [dict get $v ring_p_peak_mv] [expr {0.3 - 0.1*exp(-10e-9/0.5e-6)}] 0.03
+} -result 1
+
 test ring-no-q2 {a cell without Q2 fails} -body {
     run_bench ring ac_series_rl
 } -returnCodes error -match glob -result {ngspice:*}

@@ -1,0 +1,6 @@
+package ifneeded hohga 0.1 [list apply {{dir} {
+    foreach file {hohga.tcl netres.tcl} {
+        source [file join $dir $file]
+    }
+    package provide hohga 0.1
+}} $dir]

@@ -1,0 +1,2 @@
+* a negative resistor
+R1 a b -5

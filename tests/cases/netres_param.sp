@@ -1,0 +1,2 @@
+* a resistor given as a parameter expression rather than a value
+R1 a b r={rload}
