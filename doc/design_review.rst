@@ -105,6 +105,29 @@ Findings of the design review
      - One ac deck on ``build/extracted/hohga_core.spice`` at tt, run three times with plain
        ``ngspice -b``: 0.67 to 0.74 s wall with the nodesets, 12.9 to 14.0 s without. The whole
        of ``.ci/run`` on commit e76bc9a, sign-off included, took 79 s.
+   * - 16
+     - Resistance R between B2 and Cb2 adds about omega^2 L R Cb2 to Re(Z). With the first core's
+       35 ohm, 2.2 pF and 5 nH that is 3.6 ohm at 500 MHz, and a flat negative conductance then has
+       to take a rising Re(Z) to near zero.
+     - high
+     - Sign-off extracts every cell with wire resistance. Cb2's bottom plate returns on Q2's emitter
+       bar through via fields, B2 reaches the top plate through one wide stack, and the extracted
+       loop is held to 1 ohm by a row of our own. The HBT straps, which the extraction leaves out,
+       are estimated from the geometry in the core's design note. ``hohga::zin`` will model the
+       remaining resistance.
+     - The rc run of the first core on commit 37d53bd (31.5 ohm of B2 wire and 9.2 ohm of VSS mesh,
+       L at 1 GHz 2.55 nH at tt) and of the redrawn core on commit e26ca2c (0.93 ohm, L from 5.01
+       to 5.44 nH, Q 0.938). The row cb2_loop with the fault cb2_return_mesh. The zin model of the
+       loop comes with ``hohga::zin`` (pending).
+   * - 23
+     - The ring bench's 100 fC kick into about 0.25 pF at P was taken as a 0.4 V step, far from
+       small signal.
+     - medium (did not hold)
+     - No change to the kick. The pulse is long against the port's resonance near 4.5 GHz, so its
+       charge passes through the inductor. The pulse was made exactly 100 fC (0.9 ns flat with
+       0.1 ns edges), and the bench prints the peak excursion of V(P).
+     - The ring bench on the redrawn, rc-extracted core on commit e26ca2c: V(P) moves by 5.9 mV at
+       tt and by 4.1 mV (fast_cold) to 7.6 mV (slow_hot) at the other corners.
 
 Cases of the second review of the plan
 --------------------------------------

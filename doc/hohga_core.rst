@@ -101,84 +101,162 @@ with Cb2 = 1.8 pF the schematic gave L from 3.95 to 5.04 nH between 100 MHz and 
 Figures after extraction
 ------------------------
 
-From the sign-off run of ``.ci/run`` on commit e76bc9a (signoff 1.6c, ``signoff run
-signoff/hohga.toml``, Magic extraction with capacitance only, 832 fF of wiring). The core has no
-trim, so every corner runs at the same fixed currents.
+Sign-off extracts the core with wire resistance (``parasitics = "rc"``). The table gives the
+redrawn core with capacitance only and with wire resistance, side by side. The rc figures are from
+``signoff run signoff/hohga.toml`` on commit e26ca2c (signoff 1.6c, 876 fF and 1760 resistors of
+wiring), the c figures from the same run with ``parasitics = "c"`` in a copy of the configuration
+(``--only spec``). The core has no trim, so every corner runs at the same fixed currents.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - L min, nH
-     - L max, nH
-     - L at 500 MHz, nH
-     - Q at 500 MHz
-     - Re(Z) min to 2 GHz, ohm
-     - Re(Z) min 2 to 20 GHz, ohm
-     - IDD, mA
-     - V(P), V
-     - VBC1, V
+     - L band, nH (c)
+     - L band, nH (rc)
+     - Q at 500 MHz (c)
+     - Q at 500 MHz (rc)
+     - Re(Z) min to 2 GHz, ohm (c / rc)
+     - Re(Z) min 2 to 20 GHz, ohm (c / rc)
    * - tt
-     - 4.74
-     - 5.37
-     - 5.21
-     - 0.90
-     - 14.2
-     - 3.20
-     - 3.32
-     - 1.02
-     - -0.045
+     - 4.92 to 5.47
+     - 5.01 to 5.44
+     - 0.922
+     - 0.938
+     - 14.25 / 14.24
+     - 2.96 / 5.05
    * - slow_cold
-     - 4.40
-     - 4.87
-     - 4.77
-     - 0.92
-     - 13.0
-     - 3.11
-     - 3.31
-     - 1.21
-     - -0.064
+     - 4.56 to 4.97
+     - 4.64 to 4.94
+     - 0.938
+     - 0.952
+     - 12.99 / 12.98
+     - 2.89 / 4.98
    * - slow_hot
-     - 6.99
-     - 8.32
-     - 7.87
-     - 0.99
-     - 17.5
-     - 2.51
-     - 3.32
-     - 0.75
-     - -0.031
+     - 7.26 to 8.47
+     - 7.40 to 8.43
+     - 1.015
+     - 1.037
+     - 17.55 / 17.53
+     - 2.34 / 4.39
    * - fast_cold
-     - 2.57
-     - 2.97
-     - 2.95
-     - 0.74
-     - 11.0
-     - 4.49
-     - 3.32
-     - 1.31
-     - -0.053
+     - 2.64 to 3.04
+     - 2.62 to 3.02
+     - 0.754
+     - 0.759
+     - 10.99 / 10.99
+     - 4.12 / 6.26
    * - fast_hot
-     - 5.01
-     - 5.80
-     - 5.57
-     - 0.88
-     - 15.4
-     - 3.32
-     - 3.32
-     - 0.88
-     - -0.027
+     - 5.20 to 5.92
+     - 5.31 to 5.88
+     - 0.903
+     - 0.920
+     - 15.43 / 15.42
+     - 3.06 / 5.18
 
-The highest VCE of any HBT is Q2's, that is V(P), 1.31 V at fast_cold against the 1.4 V limit.
-L spans 2.6 to 8.3 nH over the corners, the T-squared law of design review finding 2, which the
-trim DAC and the PTAT IC1 are to remove. Q at 500 MHz is under 1 at every corner, the flat-design
-bound of finding 10. Re(Z) from 2 to 20 GHz stays at 2.5 ohm or more, and a pulse into the open
-port dies out at every corner: the ringing from 3 to 5 us is under 1e-7 of that in the first
-microsecond at P and under 1e-6 in IC2.
+The first core, drawn with single-cut stacks, fell apart once its wires had resistance. On commit
+37d53bd with ``parasitics = "rc"`` its L at tt spanned 2.55 to 5.20 nH and Q at 500 MHz fell to
+0.65 (0.90 with capacitance only), and slow_hot spanned 2.87 to 8.13 nH. The loop bench reads
+31.5 ohm of B2 wire between the HBTs and Cb2's top plate and 9.2 ohm of VSS mesh behind its bottom
+plate in that run's netlist, which make a pole with the 2.2 pF near 2 GHz. The redrawn core holds its figures within about 2% of the
+capacitance-only ones up to 2 GHz. Above 2 GHz the wire resistance damps the port's resonance, so
+the minimum of Re(Z) from 2 to 20 GHz rises.
 
-Extraction lowers Re(Z) above 2 GHz from about 11 ohm in the schematic to about 3 ohm, and raises
-L at 500 MHz at tt from 5.04 to 5.21 nH. The extraction adds only wiring capacitance (832 fF in
-all, no wire resistance); which node's share moves these figures most was not studied.
+The supply bench of the same run gives 3.31 to 3.32 mA of supply current, V(P) from 0.73 V
+(slow_hot) to 1.28 V (fast_cold), which is also the highest VCE of any HBT, and VBC1 from -0.065 V
+to -0.028 V. A 100 fC pulse into the open port moves V(P) by 4.1 mV (fast_cold) to 7.6 mV
+(slow_hot) at its peak (``ring_p_peak_mv`` of the ring bench), and at every corner the ringing from
+3 to 5 us is under 5e-7 of that in the first microsecond at P and under 6e-6 in IC2.
+
+Wire resistance round Cb2
+-------------------------
+
+Cb2 with the Cpi of Q2 is the gyrated capacitance, and Cb2 is only in parallel with Cpi2 as long
+as no resistance sits between them. A resistance R in Cb2's loop adds about omega^2 L R Cb2 to
+Re(Z) (0.11 ohm per ohm at 500 MHz) and makes a pole with Cb2 at 1/(2 pi R Cb2). The loop is
+therefore drawn as follows.
+
+* Cb2's bottom plate (VSS) runs on Metal5 from the capacitor over Q2, and Metal4 and Metal3 fields
+  under it come down onto Q2's emitter bar through a Via2 field along the whole bar. The VSS label
+  sits on that Metal3 field over the emitter, so the extracted VSS node is Q2's emitter and not a
+  point of the mesh.
+* B2 rises through one stack, 6 um by 9.4 um with a field at every level, between Q1 and Q2,
+  where Q1's emitter bar, the Metal1 and Metal2 band along Q2's base and the drains of M_e1 meet.
+  Cb2's top plate reaches it on TopMetal1 over the shielded part of Q2.
+* Q1's emitter strap in the PCell has eight Via1 cuts. Its Metal1 is widened to the emitter bar
+  and a column of four cuts added on each side, which takes the strap from 1.13 to 0.56 ohm.
+* Cb1's loop is drawn the same way. B1 rises through a stack between Cb1 and Q1 into Cb1's top
+  plate, and Cb1's bottom plate (B2) runs on Metal5 under that stack into the B2 stack. N1 between
+  Cf1 and Cf2 and the P column under Cf1 get via fields as well.
+
+``make layout`` prints the cut count of every field. The extracted wire in series with Cb2 is held
+by a row of our own, ``cb2_loop`` (at most 1 ohm), whose bench ``loop`` reads it from the extracted
+netlist with ``bin/hohga netres``. The run on commit e26ca2c gives 0.827 ohm from the B2 node to
+the top plate and 0.099 ohm from the bottom plate to Q2's emitter, 0.926 ohm in all. The planted
+fault ``cb2_return_mesh`` removes the Via4 field between Cb2's plate and the field over Q2, and the
+same bench then reads 7.8 ohm.
+
+Magic attaches every terminal of an npn13G2 at the root node of its net, so the extracted netlist
+has no resistance in the straps of the HBTs, and for B2 it puts Q1's emitter and Q2's base at one
+point, the Metal1 of Q1's emitter. The straps are therefore estimated from the drawn geometry,
+with the kit's values for Magic's extraction (Metal1 0.110 ohm per square, Metal2 to Metal5 0.088,
+TopMetal1 0.018, 9 ohm per cut of Via1 to Via4, 2.2 ohm per TopVia1). The contacts of the base and
+collector bars to silicon are left out, since the model's rbx, rcx and re are fitted at the
+device's terminals.
+
+.. list-table::
+   :header-rows: 1
+
+   * - strap
+     - drawn
+     - estimate, ohm
+     - in the extraction
+   * - Q2 emitter
+     - 80 Via1 cuts of the PCell (8 per emitter), then 114 Via2 cuts along the bar to the Metal3
+       field
+     - 0.11 + 0.08 = 0.19
+     - no, the VSS node is the Metal3 field
+   * - Q2 base
+     - bar widened to a Metal1 band of 1.46 um by 18.6 um, 135 Via1 cuts to a Metal2 band of the
+       same size, fed from the B2 stack at one end
+     - 0.07 + 0.21 = 0.28
+     - no
+   * - Q2 collector
+     - bar widened to 1.9 um of Metal1, 152 Via1 cuts, Metal2 and Metal3 bands of 2.6 um with about
+       190 Via2 cuts over the bar, P label at its middle
+     - 0.06 + 0.05 + 0.03 = 0.13
+     - no, in series with the port
+   * - Q1 emitter
+     - 16 Via1 cuts on the widened Metal1
+     - 0.56
+     - yes, the B2 node lies below them
+   * - Q1 base
+     - a Metal1 link 1.36 um tall from the B1 stack, about 1.1 um to the middle of the bar
+     - 0.09
+     - no, see below
+   * - Q1 collector
+     - a Metal1 strap of 0.3 um by 0.8 um and a Metal1 to Metal3 stack of four cuts per level
+     - 0.3 + 4.5
+     - no
+
+Worked by hand for the B2 side of Cb2, from the B2 node: 16 Via1 cuts of Q1's emitter strap give
+9/16 = 0.56 ohm; Q1's Metal2 emitter bar carries the current about 1 um along 1.56 um, 0.6 square
+or 0.06 ohm; the stack has 240 cuts at each of Via2, Via3 and Via4 and 60 of TopVia1, 3 x 9/240 +
+2.2/60 = 0.15 ohm; and the TopMetal1 from the stack to the plate is about two squares with the
+spread in the plate, 0.04 ohm. The sum is 0.81 ohm against the extracted 0.83 ohm. The extraction
+agrees with the strap count on its own as well: the layout without the two added columns of Q1's
+emitter cuts extracted 1.40 ohm, 0.57 ohm more, where 9/8 - 9/16 = 0.56 ohm.
+
+The loop that decides whether Cb2 parallels Cpi2 runs from Q2's base through Cb2 back to Q2's
+emitter: the base band (0.28 ohm), the stack and TopMetal1 (0.19 ohm), the extracted return
+(0.10 ohm) and Q2's emitter strap (0.19 ohm), 0.76 ohm. Q1's emitter strap is not part of it: it
+sits in series with Q1's emitter for all of B2's load, like 2% more re1. Counted from Q1's emitter
+as Magic does, with Q2's emitter strap added, the loop is 1.12 ohm.
+
+Magic starts the B1 net at the far end of Rf2, so the extracted netlist puts Q1's base behind the
+rsil head contact and the Metal1 wire from the string, 18.8 ohm from Cb1 and Cf2, where the drawn
+path is the 0.09 ohm link. The same netlist with Q1's base moved onto Cb1's top plate node gave
+5.34 against 5.35 nH and a Q of 0.932 against 0.938 at 500 MHz at tt, so the extra resistance moves
+the figures by under 1%. The ``cb1_loop_ohm`` figure of the loop bench includes it.
 
 Layout
 ------
@@ -188,4 +266,6 @@ netlist that xschem writes, so the layout follows the schematic. The bounding bo
 82.75 um (5792 um2). The PMOS mirrors sit in one VDD well at the bottom with Cb2 above them, the
 NMOS row and the HBTs in the middle, and Cf2 and Cf1 at the top, each over its own rsil string.
 Both strings lie in one NWell tied to B2, so their body capacitance goes to B2. Every finger of
-the large mirrors is a 4 um / 1 um unit, drawn as several PCell instances that LVS merges.
+the large mirrors is a 4 um / 1 um unit, drawn as several PCell instances that LVS merges. The HBT
+row leaves room for the B1 stack between Cb1 and Q1 and the B2 stack between Q1 and Q2, and the
+P band runs along Q2's collector to the P column at the right edge, which rises under Cf1's plate.

@@ -12,7 +12,7 @@ import pya
 
 sys.dont_write_bytecode = True  # keep layout/ free of __pycache__
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Sheet, contacts, gate_bar, read_subckt, snap, snap_box, strap, string, tie  # noqa: E402
+from draw import CUTS, Sheet, contacts, gate_bar, read_subckt, snap, snap_box, strap, string, tie  # noqa: E402
 
 CELL = "hohga_core"
 MOST_FINGERS = 30
@@ -143,6 +143,16 @@ def vbar(name, x, y1, y2, width):
 
 def box(x1, y1, x2, y2):
     return pya.DBox(x1, y1, x2, y2)
+
+
+fields = []
+
+
+def field(name, lower, upper, area):
+    """A via field on one of the low-resistance paths, kept for the cut counts printed at the end."""
+    count = sheet.via(lower, upper, area)
+    fields.append((name, CUTS[lower][0], count))
+    return count
 
 
 # HBT row, left to right: D1 and D2 under Cb1, Q1, Q2 over the NMOS row
@@ -401,11 +411,11 @@ cut_rows = sorted({(cut.bottom, cut.top) for cut in sheet.boxes(q1, "Via1") if q
 for bottom, top in cut_rows:
     for x in (q1_emitter.center().x - 0.79, q1_emitter.center().x + 0.6):
         rect("Via1", x, bottom, x + 0.19, top)
-sheet.via("Metal1", "Metal2", box(q2_base.left, b2_band.bottom, b2_band.right, q2_base.top))
-sheet.via("Metal1", "Metal2", box(b2_island.left, snap(active(e1).top + 0.6), b2_island.right, b2_island.top))
+field("Q2 base band", "Metal1", "Metal2", box(q2_base.left, b2_band.bottom, b2_band.right, q2_base.top))
+field("B2 stack", "Metal1", "Metal2", box(b2_island.left, snap(active(e1).top + 0.6), b2_island.right, b2_island.top))
 for lower, upper in (("Metal2", "Metal3"), ("Metal3", "Metal4"), ("Metal4", "Metal5"), ("Metal5", "TopMetal1")):
     sheet.box(upper, b2_island)
-    sheet.via(lower, upper, b2_island)
+    field("B2 stack", lower, upper, b2_island)
 
 # B2 on TopMetal1 over the shielded part of Q2 to the top plate of Cb2
 rect("TopMetal1", b2_island.left, snap(cb2_top.top - 3.0), cb2_top.left + 4.0, q2_emitter.bottom)
@@ -416,10 +426,10 @@ vss_field = snap_box(box(b2_island.right + EMITTER_SPACE, n_lower[0], q2_outer.r
 for name in ("Metal3", "Metal4"):
     sheet.box(name, vss_field)
 rect("Metal5", vss_field.left, cb2_plate.top - 1.0, vss_field.right, vss_field.top)
-sheet.via("Metal2", "Metal3", box(q2_emitter.left, q2_emitter.bottom, q2_emitter.right, q2_emitter.top))
-sheet.via("Metal2", "Metal3", box(vss_field.left, n_lower[0], vss_field.right, n_lower[1]))
-sheet.via("Metal3", "Metal4", vss_field)
-sheet.via("Metal4", "Metal5", box(vss_field.left, cb2_plate.top - 1.0, vss_field.right, vss_field.top))
+field("Q2 emitter bar", "Metal2", "Metal3", box(q2_emitter.left, q2_emitter.bottom, q2_emitter.right, q2_emitter.top))
+field("VSS field on the NMOS sources", "Metal2", "Metal3", box(vss_field.left, n_lower[0], vss_field.right, n_lower[1]))
+field("VSS field", "Metal3", "Metal4", vss_field)
+field("VSS field to the Cb2 plate", "Metal4", "Metal5", box(vss_field.left, cb2_plate.top - 1.0, vss_field.right, vss_field.top))
 label("Metal3", "VSS", box(q2_emitter.center().x - 0.5, q2_emitter.bottom, q2_emitter.center().x + 0.5, q2_emitter.top))
 
 # Q2's ring tied on its right side, up into the Metal3 field
@@ -434,8 +444,8 @@ p_band = snap_box(box(q2_collector.left, q2_emitter.top + EMITTER_SPACE, p_colum
 rect("Metal1", q2_collector.left, q2_collector.bottom, q2_collector.right, q2_inner.top - 0.15)
 sheet.box("Metal2", p_band)
 sheet.box("Metal3", p_band)
-sheet.via("Metal1", "Metal2", box(q2_collector.left, p_band.bottom, q2_collector.right, q2_inner.top - 0.15))
-sheet.via("Metal2", "Metal3", p_band)
+field("Q2 collector", "Metal1", "Metal2", box(q2_collector.left, p_band.bottom, q2_collector.right, q2_inner.top - 0.15))
+field("P band", "Metal2", "Metal3", p_band)
 label("Metal3", "P", box(q2_collector.center().x - 0.5, p_band.bottom, q2_collector.center().x + 0.5, p_band.top))
 
 # B1: the stack between Cb1 and Q1, from Q1's base up into the Cb1 top plate
@@ -444,7 +454,7 @@ rect("Metal1", b1_island.left, b1_island.bottom, q1_base.right, q1_base.top)
 for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
     sheet.box(name, b1_island)
 for lower, upper in zip(("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"), ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")):
-    sheet.via(lower, upper, b1_island)
+    field("B1 stack", lower, upper, b1_island)
 rect("TopMetal1", cb1_top.right - 1.0, b1_island.bottom, b1_island.right, min(b1_island.top, cb1_top.top))
 
 # B2: Cb1's bottom plate on Metal5, under the B1 stack, into the B2 stack
@@ -492,7 +502,7 @@ stack("Metal1", "Metal5", n1_stack_x, snap(rf2_n1.center().y))
 # The pad keeps the 1.64 of TM1.b from the Cf2 top plate, which is wider than the 0.6 of MIM.e.
 n1_tab = rect("Metal5", cf2_plate.right - 4.0, q2_emitter.top + 0.25, cf2_plate.right, cf2_plate.bottom + 0.1)
 n1_pad = rect("TopMetal1", n1_tab.left, n1_tab.bottom, n1_tab.right, cf2_top.bottom - 1.64)
-sheet.via("Metal5", "TopMetal1", n1_pad)
+field("N1 tab", "Metal5", "TopMetal1", n1_pad)
 n1_drop_x = snap(cf1_mim.left + 1.8)
 rect("TopMetal1", n1_pad.left, n1_pad.bottom, n1_drop_x + 0.82, n1_pad.top)
 vbar("TopMetal1", n1_drop_x, n1_pad.center().y, cf1_top.bottom + 1.0, 1.64)
@@ -501,8 +511,8 @@ vbar("TopMetal1", n1_drop_x, n1_pad.center().y, cf1_top.bottom + 1.0, 1.64)
 stack("Metal1", "Metal5", p_head.center().x, snap(p_head.center().y), 0.46, 0.7)
 vbar("Metal4", p_column_x, p_bus_y, p_band.bottom, 1.0)
 p_column = rect("Metal4", p_column_x - 2.0, p_band.bottom, p_column_x + 0.5, cf1_plate.bottom + 2.7)
-sheet.via("Metal3", "Metal4", box(p_column.left, p_band.bottom, p_column.right, p_band.top))
-sheet.via("Metal4", "Metal5", box(p_column.left, cf1_plate.bottom + 0.2, p_column.right, p_column.top))
+field("P column", "Metal3", "Metal4", box(p_column.left, p_band.bottom, p_column.right, p_band.top))
+field("P column to the Cf1 plate", "Metal4", "Metal5", box(p_column.left, cf1_plate.bottom + 0.2, p_column.right, p_column.top))
 
 # B1: Cb1 and Cf2 top plates, the Rf2 end and the ish drain into the B1 stack
 bridge_x = snap(cb1_mim.left + 4.0)
@@ -518,3 +528,5 @@ hbar("Metal4", b1_x, b1_column_x, b1_run_y, 0.6)
 
 sheet.write(output)  # noqa: F821 (set by -rd)
 print("hohga_core bbox", sheet.top.dbbox())
+for name, cut, count in fields:
+    print("via field %-30s %-7s %4d cuts" % (name, cut, count))

@@ -37,8 +37,9 @@ extracted netlist of the top cell, at the trim code the tool picks, at five corn
 | fast_hot | ff | bcs | 3.0 V | 85 C |
 
 Our own configuration adds rows that the port must also meet: ringing after a pulse into the open
-port must die out (bench `ring`), and the part must start from a supply ramp (bench `startup`, to
-come with the PTAT cell).
+port must die out (bench `ring`), the part must start from a supply ramp (bench `startup`, to
+come with the PTAT cell), and the extracted wire in series with Cb2 stays at 1 ohm or less (bench
+`loop`). Sign-off extracts every cell with wire resistance.
 
 ## Ports
 
@@ -72,6 +73,7 @@ everything that failed is on the pending list.
 | layout | KLayout scripts, one per cell, and their shared drawing helpers |
 | benches | ngspice decks that sign-off runs |
 | signoff | hohga.toml, the copied limits, pending |
-| tcl | the first sizing script and its output |
+| tcl | the `hohga` Tcl package (tcl/hohga), the first sizing script and its output |
+| bin | `hohga`, the command line of the package (`bin/hohga netres NETLIST NODE NODE` gives the wire resistance between two nodes of an extracted netlist) |
 | tests | tcltest files, tests/cases (our inputs), tests/fixtures (from the thesis), tests/faults (patches) |
 | doc | design notes and the design review table |
