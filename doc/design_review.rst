@@ -25,8 +25,9 @@ Findings of the design review
      - The first sizing (``tcl/size_core.tcl``) corrects the L it asks of the closed form until the
        exact eq. 2.3 gives the target at 500 MHz. ``hohga::design`` will do the same against the
        extended model.
-     - ``tcl/size_core.txt``; the ac bench on the extracted core. The tool test within 5% comes
-       with ``hohga::design``.
+     - ``tcl/size_core.txt``; the ac bench on the extracted core; the tool test ``zin-finding1``
+       keeps the failing case (21.15, 21.65 and 23.03 nH at 0.1, 0.5 and 1 GHz for a 5 nH
+       request, doc/hohga_tool.rst). The tool test within 5% comes with ``hohga::design``.
    * - 2
      - With constant bias currents L follows T squared, and the IC2 trim alone cannot hold 4 to 6 nH
        from fast_cold to slow_hot.
@@ -59,7 +60,8 @@ Findings of the design review
      - high
      - The rsil bodies are tied to B2 in the schematic and drawn over a B2 well where the rules allow,
        so their capacitance merges into Cb1 and Cb2.
-     - The ac bench on the extracted core. The zin cross-check comes with ``hohga::zin``.
+     - The ac bench on the extracted core; ``hohga::zin`` models cgp, cgn1 and cgb1, checked against
+       an ngspice AC run in the test ``zin-ngspice``.
    * - 7
      - About 0.25 pF at P resonates with 5 nH near 4.5 GHz, where a Re(Z) that is falling at 2 GHz
        can be negative, and a current-driven AC run above 2 GHz was not looked at.

@@ -8,73 +8,25 @@
 
 package require Tcl 8.6
 
+lappend auto_path [file join [file dirname [file normalize [info script]]]]
+package require hohga
+
 namespace eval size {}
 
-# complex numbers as {re im}
+proc size::number {text} { hohga::number $text }
 
-proc size::cadd {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
-
-proc size::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
-}
-
-proc size::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br*$br + $bi*$bi}]
-    list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]
-}
-
-proc size::real {x} { list [expr {double($x)}] 0.0 }
-
-# R parallel C at angular frequency w
-proc size::rc {r c w} { cdiv [real $r] [list 1.0 [expr {$w*$r*$c}]] }
-
-proc size::number {text} {
-    set scale {meg 1e6 g 1e9 t 1e12 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[gtkmunpf])?\s*$} $text -> value suffix]} {
-        error "not a number: '$text'"
-    }
-    if {$suffix eq ""} { return [expr {double($value)}] }
-    expr {$value * [dict get $scale [string tolower $suffix]]}
-}
-
-# Thesis closed form. Returns a dict with the bounds, K, sigma_z, the poles and the network.
+# Thesis closed form: the bounds of eq. 3.4 and 3.8 and the network of eq. 2.9 to 2.19
 proc size::closed_form {gm1 gm2 rpi1 rpi2 c1 c2 l rin} {
-    set p1 [expr {1.0/($rpi1*$c1)}]
-    set p2 [expr {1.0/($rpi2*$c2)}]
-    set low [expr {$l*$p1 + 1.0/$gm2}]
-    set high [expr {$l*$p2 + (1.0/$gm2)/(1.0 + ($rpi2*$c2 - $rpi1*$c1)/($gm1*$rpi1*$rpi2*$c2))}]
-    set k [expr {$gm2/($c1*$c2)*($l*$gm1 + $c1*$rin - $l*$c1/($rpi2*$c2))}]
-    set sigma [expr {($rin*($gm1 + 1.0/$rpi1) - $l/($rpi1*$rpi2*$c2) - $gm1/$gm2)
-                     / ($l*($gm1 - $c1/($rpi2*$c2)) + $rin*$c1)}]
-    set a [expr {$k*($sigma - $p1)/($p2 - $p1)}]
-    set b [expr {$k*($sigma - $p2)/($p1 - $p2)}]
-    set ok [expr {($sigma > min($p1,$p2)) && ($sigma < max($p1,$p2))}]
-    set result [dict create low [expr {min($low,$high)}] high [expr {max($low,$high)}] \
-        k $k sigma $sigma p1 $p1 p2 $p2 realizable $ok]
-    if {$ok} {
-        dict set result rf1 [expr {$rpi1*$c1*$a}]
-        dict set result cf1 [expr {1.0/$a}]
-        dict set result rf2 [expr {$rpi2*$c2*$b}]
-        dict set result cf2 [expr {1.0/$b}]
-    }
-    return $result
+    lassign [hohga::bounds $gm1 $gm2 $rpi1 $rpi2 $c1 $c2 $l] low high
+    set network [hohga::feedback $gm1 $gm2 $rpi1 $rpi2 $c1 $c2 $l $rin]
+    dict merge $network [dict create low $low high $high p1 [dict get $network pole1] p2 [dict get $network pole2]]
 }
 
-# Exact eq. 2.3: Z = (Zf + Z1 + Z2 + gm1 Z1 Z2) / (1 + gm2 Z2 (1 + gm1 Z1))
+# Exact eq. 2.3 with Cb1 and Cb2 in the two capacitances
 proc size::zin {hp net f} {
-    set w [expr {2*acos(-1)*$f}]
-    set z1 [rc [dict get $hp rpi1] [dict get $hp c1] $w]
-    set z2 [rc [dict get $hp rpi2] [dict get $hp c2] $w]
-    set zf [cadd [rc [dict get $net rf1] [dict get $net cf1] $w] [rc [dict get $net rf2] [dict get $net cf2] $w]]
-    set gm1 [real [dict get $hp gm1]]
-    set gm2 [real [dict get $hp gm2]]
-    set top [cadd [cadd $zf $z1] [cadd $z2 [cmul $gm1 [cmul $z1 $z2]]]]
-    set bottom [cadd [real 1] [cmul $gm2 [cmul $z2 [cadd [real 1] [cmul $gm1 $z1]]]]]
-    cdiv $top $bottom
+    hohga::zin [dict create gm1 [dict get $hp gm1] gm2 [dict get $hp gm2] rpi1 [dict get $hp rpi1] rpi2 [dict get $hp rpi2] \
+        cpi1 [dict get $hp c1] cpi2 [dict get $hp c2] rf1 [dict get $net rf1] cf1 [dict get $net cf1] \
+        rf2 [dict get $net rf2] cf2 [dict get $net cf2]] $f
 }
 
 proc size::inductance {hp net f} {
@@ -126,17 +78,7 @@ proc size::rsil_string {r w longest} {
 
 proc size::micron {x} { format %.2fu [expr {round($x*1e8)/100.0}] }
 
-# A run folder's .spiceinit: one thread, the kit's OSDI models and model folder
-proc size::spiceinit {folder} {
-    file mkdir $folder
-    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-    set init [open [file join $folder .spiceinit] w]
-    puts $init "set num_threads=1"
-    foreach osdi [lsort [glob -directory [file join $kit osdi] *.osdi]] { puts $init "osdi '$osdi'" }
-    puts $init "setcs sourcepath = ( \$sourcepath [file join $kit models] )"
-    close $init
-    return $kit
-}
+proc size::spiceinit {folder} { hohga::spiceinit $folder }
 
 # Hybrid-pi values of Q1 and Q2 from an ngspice operating point of the core
 proc size::operating_point {netlist folder} {

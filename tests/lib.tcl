@@ -57,3 +57,52 @@ proc c/ {a b} {
     set d [expr {$br*$br+$bi*$bi}]
     list [expr {($ar*$br+$ai*$bi)/$d}] [expr {($ai*$br-$ar*$bi)/$d}]
 }
+
+# "name value" lines of a fixture or a case file as a dict; '#' starts a comment, '=' is optional
+proc fixture {path} {
+    set stream [open [file join $::root $path]]
+    set values [dict create]
+    foreach line [split [read $stream] \n] {
+        set line [string trim [lindex [split $line #] 0]]
+        if {[regexp {^(\w+)\s*=?\s*(\S+)$} $line -> key value]} {
+            dict set values $key $value
+        }
+    }
+    close $stream
+    return $values
+}
+
+# A number as the thesis program prints it, to the given count of digits after the point
+proc printed {value digits} {
+    format %.${digits}e $value
+}
+
+# bin/hohga with the given words (and standard input); returns {exit-code stdout stderr}
+proc hohga_cli {words {input ""}} {
+    set out [file join $::root build tests cli.out]
+    set err [file join $::root build tests cli.err]
+    file mkdir [file dirname $out]
+    set command [list tclsh [file join $::root bin hohga] {*}$words >$out 2>$err]
+    if {$input ne ""} {
+        lappend command << $input
+    }
+    set code [catch {exec {*}$command}]
+    set result [list $code]
+    foreach path [list $out $err] {
+        set stream [open $path]
+        lappend result [string trim [read $stream]]
+        close $stream
+    }
+    return $result
+}
+
+# "name = value" lines of the tool's output as a dict
+proc figures {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*(.*?)\s*$} $line -> key value]} {
+            dict set values $key $value
+        }
+    }
+    return $values
+}

@@ -14,3 +14,42 @@ proc hohga::number {text} {
     }
     expr {$value * [dict get $scale [string tolower $suffix]]}
 }
+
+# Every named value must be a number above zero.
+proc hohga::positive {args} {
+    foreach {name value} $args {
+        if {![string is double -strict $value]} {
+            error "$name is not a number: '$value'"
+        }
+        if {$value <= 0} {
+            error "$name must be above zero, not $value"
+        }
+    }
+}
+
+# complex numbers as {re im}
+
+proc hohga::c+ {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+
+proc hohga::c- {a b} {
+    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
+}
+
+proc hohga::c* {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
+}
+
+proc hohga::c/ {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br*$br + $bi*$bi}]
+    list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]
+}
+
+proc hohga::cabs {a} {
+    expr {hypot([lindex $a 0], [lindex $a 1])}
+}

@@ -1,0 +1,152 @@
+The hohga tool
+==============
+
+``tcl/hohga`` is the Tcl package that sizes and measures HOHGA, and ``bin/hohga`` is its command
+line. This note says what each part computes, what it was compared with, and what is still
+missing. Every figure below comes from ``make test`` (``tclsh tests/all.tcl``) or from the
+``bin/hohga`` command shown beside it, run on the commit that added this note.
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - gives
+     - source
+   * - ``hohga::bounds``, ``bin/hohga bounds``
+     - the two bounds on Rin, lower first, and their geometric mean, which the thesis program
+       suggests
+     - Anderson, *Realizability limits ...*, eq. 3.4 and 3.8
+   * - ``hohga::feedback``, ``bin/hohga feedback``
+     - K, sigma_z, both poles, the verdict with its reason, and Rf1, Cf1, Rf2, Cf2 only when
+       the network is realizable
+     - eq. 2.9, 2.10 and 2.14 to 2.19; the verdict is eq. 2.12 or 2.13
+   * - ``hohga::verdict``
+     - realizable only when the zero lies strictly between two different poles; K at or below
+       zero is unrealizable as well (the network would need negative elements)
+     - eq. 2.12 and 2.13
+   * - ``hohga::zin``, ``hohga::lrq``, ``bin/hohga zin``
+     - Z, L, R and Q at one frequency from a nodal solve of the small-signal circuit
+     - eq. 2.3, extended as below
+   * - ``hohga::oppoint``, ``bin/hohga oppoint``
+     - gm, gpi, Cbe, Cbc of named npn13G2 instances from an ngspice operating point, with re
+       folded in
+     - the kit's VBIC model
+   * - ``hohga::netres``, ``bin/hohga netres``
+     - the resistance between two nodes through the R elements of an extracted netlist
+     - doc/hohga_core.rst, Loop of Cb2
+   * - ``bin/hohga`` with no command
+     - the questions of the thesis program, with its loop on L and Rin
+     - appendix A, sample run
+
+The nodal solve
+---------------
+
+``hohga::zin`` stamps the circuit of chapter 2 and solves it in complex arithmetic. With only
+the six hybrid-pi values and the network it is eq. 2.3 (the test ``zin-eq23`` compares the two at
+10 MHz, 500 MHz and 5 GHz to one part in 10^9). Each of these optional values adds an element
+where it sits in the drawn circuit, and the test ``zin-extras-move`` checks that each one moves Z:
+
+* re1, re2: the emitter resistances, between the inner emitters and B2 and ground.
+* rb1, rb2: the base resistances, between B1 and B2 and the inner bases.
+* cmu1, cmu2: Q1's base-collector capacitance to AC ground, and Q2's from its inner base to P.
+* cb1, cb2 with rcb1, rcb2: the capacitors from B1 to B2 and from B2 to ground, each with the
+  resistance in its loop.
+* cgp, cgn1, cgb1: the capacitance to ground at P, N1 and B1.
+* rs: a series resistor between the network and B1.
+
+Here cpi1 and cpi2 are the intrinsic values, without re folded in, since re is its own element.
+
+Cross-checks
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - the tool
+     - compared with
+     - test
+   * - Z at 500 MHz, every extra in (values in the test)
+     - 12.7841 + j17.8740 ohm
+     - ngspice AC run of the same circuit of VCCS, R and C: 12.7841 + j17.8740 ohm
+     - ``zin-ngspice`` (limit 1%)
+   * - Z at 3 GHz, the same circuit
+     - 273.542 + j215.081 ohm
+     - ngspice: 273.542 + j215.081 ohm
+     - ``zin-ngspice``
+   * - gm_eff of one npn13G2, Nx = 1, VBE 0.86 V, VCE 1.0 V, tt, 27 C
+     - 13.443 mS
+     - Re(y21) at 500 MHz from an ngspice AC run: 13.474 mS (-0.2%)
+     - ``oppoint-gm`` (limit 5%)
+   * - Rpi_eff, the same device
+     - 43.13 kohm
+     - 1/Re(y11) at 500 MHz: 43.01 kohm (+0.3%)
+     - ``oppoint-rpi`` (limit 5%)
+   * - re at wcs and 85 C, Nx = 1
+     - 33.630 ohm
+     - by hand, 7.13 ohm x 4 x 1.27 x (358.15/300.15)^-0.42 = 33.630 ohm
+     - ``oppoint-re-wcs-hot``
+   * - Cpi_eff + Cmu, the same device at tt
+     - 6.60 fF
+     - Im(y11)/omega at 500 MHz: 7.78 fF (-15%)
+     - listed miss ``miss-oppoint-cin``
+
+The operating point gives intrinsic values. re sits outside them and degenerates the device by
+D = 1 + re (gm + gpi), so gm_eff = gm/D, Rpi_eff = D/gpi and Cpi_eff = (Cbe + Cbex)/D + Cbeo.
+re, its exponent xre and rbx are read from the instance's own model, so the corner factor of the
+HBT library is in them.
+
+Thesis reference cases
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - printed in the thesis
+     - the tool
+   * - Case 1, Rin bounds for 5 nH
+     - 4.16992 (appendix A, sample run) and 4.169 (chapter 4); 4.6922
+     - 4.16916 and 4.69216
+   * - Case 1, suggested Rin
+     - 4.4229
+     - 4.42294
+   * - Case 1, Rin = 4.4 ohm
+     - 10767 ohm, 0.37293 pF, 9621.4 ohm, 0.29580 pF
+     - 10767.4 ohm, 0.37293 pF, 9621.43 ohm, 0.295797 pF
+   * - Case 2, Rin bounds
+     - 1.975 and 2.584 (chapter 4)
+     - 1.97511 and 2.58389
+   * - Case 2, Rin = 2.25 ohm
+     - 8471 ohm, 0.474 pF, 6891 ohm, 0.392 pF (table 4.1)
+     - 8470.91 ohm, 0.474031 pF, 6891.32 ohm, 0.39206 pF
+
+The tool's column is the output of ``bin/hohga bounds`` and ``bin/hohga feedback`` on the two
+cases. Every printed digit is reproduced except the lower bound of Case 1 as the text conversion
+of appendix A gives it: 4.16992 where eq. 3.4 gives 4.16916. Chapter 4 prints the same bound as
+4.169, and the suggestion printed beside it, 4.4229, is the geometric mean of 4.16916 and 4.6922
+(4.16992 would give 4.4233), so the 9 is most likely a scan error. The test stays as a listed
+miss, ``miss-thesis-case1-low``.
+
+Design review finding 1 is kept by ``zin-finding1``: for its values the closed form asked for
+5 nH gives Rf1 = 26.7 kohm, Cf1 = 1.21 pF, Rf2 = 27.1 kohm and Cf2 = 2.84 pF, and the nodal solve
+gives 21.15, 21.65 and 23.03 nH at 0.1, 0.5 and 1 GHz.
+
+Faults
+------
+
+``rin_bounds_swapped`` (the bounds come upper first) and ``cf1_halved_tool`` (Cf1 at half of
+eq. 2.15) are planted by sign-off's faults check, which runs ``make test`` on a copy with the patch
+and expects the named test to fail.
+
+Open
+----
+
+* Listed miss ``miss-oppoint-cin``: the input capacitance from the operating point is 15% below
+  the AC run's. The cause is not found; the VBIC charge terms that couple the two junctions are
+  not printed by the operating point and are one candidate. Until it is found, a Cpi taken from
+  ``hohga::oppoint`` is low by about that much.
+* The design command, the corner table and the trim pick are not built yet (signoff/pending).

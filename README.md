@@ -74,6 +74,21 @@ everything that failed is on the pending list.
 | benches | ngspice decks that sign-off runs |
 | signoff | hohga.toml, the copied limits, pending |
 | tcl | the `hohga` Tcl package (tcl/hohga), the first sizing script and its output |
-| bin | `hohga`, the command line of the package (`bin/hohga netres NETLIST NODE NODE` gives the wire resistance between two nodes of an extracted netlist) |
-| tests | tcltest files, tests/cases (our inputs), tests/fixtures (from the thesis), tests/faults (patches) |
+| bin | `hohga`, the command line of the package (see below) |
+| tests | tcltest files, tests/cases (our inputs), tests/fixtures (from the thesis), tests/faults (patches), tests/misses (listed misses, run and printed, not failing) |
 | doc | design notes and the design review table |
+
+## The tool
+
+`bin/hohga` is the command line of the Tcl package in `tcl/hohga` (doc/hohga_tool.rst). Values are
+SI numbers or carry SPICE suffixes (`5n`, `4.11p`, `2meg`); a file given with `-f` holds
+`NAME = VALUE` lines. Bad input ends with `hohga: reason` on standard error and exit 1.
+
+    bin/hohga bounds   gm1=0.109 gm2=0.342 rpi1=977 rpi2=373 cpi1=4.11p cpi2=7.63p l=5n
+    bin/hohga feedback -f values.txt rin=4.4        # K, sigma_z, both poles, the verdict, Rf1 Cf1 Rf2 Cf2
+    bin/hohga zin      -f network.txt f=500meg      # R, L and Q from the nodal solve (eq. 2.3 and extras)
+    bin/hohga oppoint  NETLIST xq1 xq2 hbt=wcs temp=85   # effective hybrid-pi values from an ngspice op
+    bin/hohga netres   NETLIST NODE NODE            # wire resistance between two nodes of an extracted netlist
+    bin/hohga                                       # the questions of the thesis program, appendix A
+
+An unrealizable network prints `verdict = not realizable` and its reason, and no element values.
