@@ -6,9 +6,9 @@ export OMP_NUM_THREADS := 1
 CELLS := hohga_core
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
-XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1; source $(abspath tcl/hohga_core_values.tcl)'
 
-.PHONY: all netlists layout signoff test sizing clean
+.PHONY: all netlists layout signoff test design clean corners
 
 all: signoff
 
@@ -16,11 +16,25 @@ netlists: $(NETLISTS)
 
 layout: $(LAYOUTS)
 
-# xschem exits 1 with no netlist where HOME has no .xschem folder
-build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+# xschem exits 1 with no netlist where HOME has no .xschem folder, and it writes w=? with no
+# error for a size whose key is missing from the values file
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc tcl/hohga_core_values.tcl
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist $<
 	@test -s $@
+	@if grep -n '=?' $@; then rm -f $@; echo "$@: a size has no value in the values file" >&2; exit 1; fi
+
+# zoom_full leaves free text out, so the print area is the sheet's extent in schematic units
+.PHONY: svg
+svg: xschem/hohga_core.sch xschem/hohga_core.sym xschem/xschemrc tcl/hohga_core_values.tcl
+	@mkdir -p build/svg $(HOME)/.xschem
+	@rm -f build/svg/hohga_core.svg
+	xschem -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0; source $(abspath tcl/hohga_core_values.tcl)' \
+	  --command 'xschem line_width 1.2; xschem print svg $(abspath build/svg/hohga_core.svg) 2380 1860 -1200 -1220 1180 640; exit' \
+	  xschem/hohga_core.sch
+	@test -s build/svg/hohga_core.svg
+	cp build/svg/hohga_core.svg doc/hohga_core.svg
 
 # The kit's PCell library preprocesses its code through a fixed file name in the temporary
 # folder, so layout builds that run at once (sign-off's fault copies) each get their own.
@@ -35,8 +49,11 @@ signoff: netlists layout
 test: netlists
 	tclsh tests/all.tcl
 
-sizing: netlists
-	tclsh tcl/size_core.tcl -target 4.6n -cb1 0.2p -cb2 "2p 2.1p 2.2p 2.3p" -pick 2.2p -out tcl/size_core.txt
+design: netlists
+	tclsh bin/hohga design out=tcl/hohga_core_values.tcl
 
 clean:
 	rm -rf build
+
+corners: netlists
+	tclsh bin/hohga corners netlist=build/netlist/hohga_core.spice target=5n out=doc/corners.rst run=build/corners

@@ -23,6 +23,10 @@ meas ac r_wide_window_min min rohm from=2e9 to=2e10
 meas ac r_20g_ohm find rohm at=2e10
 meas ac l_500m_nh find lnh at=5e8
 meas ac q_500m find qv at=5e8
+meas ac r_flat_window_min min rohm from=1e7 to=1e9
+meas ac r_flat_window_max max rohm from=1e7 to=1e9
+meas ac r_10m_ohm find rohm at=1e7
+meas ac r_1g_ohm find rohm at=1e9
 
 let l_min_nh = l_window_min
 if l_100m_nh < l_min_nh
@@ -49,6 +53,21 @@ end
 if r_20g_ohm < rin_wide_ohm
   let rin_wide_ohm = r_20g_ohm
 end
-print l_min_nh l_max_nh rin_min_ohm rin_wide_ohm
+let r_flat_min = r_flat_window_min
+let r_flat_max = r_flat_window_max
+if r_10m_ohm < r_flat_min
+  let r_flat_min = r_10m_ohm
+end
+if r_1g_ohm < r_flat_min
+  let r_flat_min = r_1g_ohm
+end
+if r_10m_ohm > r_flat_max
+  let r_flat_max = r_10m_ohm
+end
+if r_1g_ohm > r_flat_max
+  let r_flat_max = r_1g_ohm
+end
+let r_flatness = r_flat_max/r_flat_min
+print l_min_nh l_max_nh rin_min_ohm rin_wide_ohm r_flatness
 .endc
 .end

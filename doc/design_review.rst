@@ -22,20 +22,25 @@ Findings of the design review
      - The closed form of eq. 2.14 to 2.19 sized for 5 nH gives about 21 nH in the exact eq. 2.3 at
        our own operating point, because the dropped terms add about (Cpi1 + Cpi2)/(gm1 gm2).
      - high
-     - The first sizing (``tcl/size_core.tcl``) corrects the L it asks of the closed form until the
-       exact eq. 2.3 gives the target at 500 MHz. ``hohga::design`` will do the same against the
-       extended model.
-     - ``tcl/size_core.txt``; the ac bench on the extracted core; the tool test ``zin-finding1``
-       keeps the failing case (21.15, 21.65 and 23.03 nH at 0.1, 0.5 and 1 GHz for a 5 nH
-       request, doc/hohga_tool.rst). The tool test within 5% comes with ``hohga::design``.
+     - ``hohga::design`` sizes against the nodal solve of ``hohga::zin``, extended with re, rb,
+       Cmu, the admittance at P, B1, B2 and C1, the rsil strings as RC ladders with their bodies on
+       B2 and the strap estimates. It asks the closed form for whatever L lands the nodal solve on
+       the target, and rejects a network whose nodal L misses it by more than 5%.
+     - The tool tests ``zin-finding1`` (21.15, 21.65 and 23.03 nH at 0.1, 0.5 and 1 GHz for a
+       5 nH request), ``design-exact-network``, ``design-reason-l`` (a nodal L 4.8% and 5.2% from
+       the target) and ``design-against-schematic`` (the sized core's prediction against an ngspice
+       AC run of its schematic, 0.7% in L and 1.7% in Re(Z) at 500 MHz); the row l_sized at tt on
+       the extracted core.
    * - 2
      - With constant bias currents L follows T squared, and the IC2 trim alone cannot hold 4 to 6 nH
        from fast_cold to slow_hot.
      - high
-     - A PTAT IC1 and the five-corner table before the trimmed layout. Not built yet: the core still
+     - IC1 with a temperature law of its own, and the corner table before the trimmed layout. The
+       table is built (doc/corners.rst); the bias cell and the trim are not yet, so the core still
        has fixed currents.
-     - The ac bench at five corners shows the spread of the untrimmed core. The five-corner table
-       comes with ``hohga::design``.
+     - The corner table of ``bin/hohga corners``: at every corner and crossing the IC1 that gives
+       5.0 nH at 500 MHz, its span, the span of gm1 gm2 and the fitted temperature exponent. The
+       ac bench at five corners shows the spread of the untrimmed core.
    * - 3
      - Port THD is about i_peak/(2 IC2), so IC2 below about 2.6 mA fails 10% at 0.5 mA peak.
      - high
@@ -107,6 +112,17 @@ Findings of the design review
      - One ac deck on ``build/extracted/hohga_core.spice`` at tt, run three times with plain
        ``ngspice -b``: 0.67 to 0.74 s wall with the nodesets, 12.9 to 14.0 s without. The whole
        of ``.ci/run`` on commit e76bc9a, sign-off included, took 79 s.
+   * - 14
+     - Delta-VBE over rhigh rises about T^1.67 where L needs T^2.07, and rhigh's sheet corner moves
+       IC1 by a further 1.67:1, paired with the HBT the wrong way, so the trim would need about
+       3.7:1 against an array span of 2.2:1.
+     - high
+     - IC1's magnitude from IBIAS and ratios of like devices, its law fitted to the corner table,
+       and the table run over the five corners and the crossings of a slow HBT with fast resistors
+       and capacitors and the reverse before the arrays are sized. The bias cell is not built yet.
+     - The corner table (doc/corners.rst), which gives the IC1 span, the gm1 gm2 span and the
+       exponent of IC1 against absolute temperature over the tt points. The bias cell and its rows
+       come with the bias issue (pending).
    * - 16
      - Resistance R between B2 and Cb2 adds about omega^2 L R Cb2 to Re(Z). With the first core's
        35 ohm, 2.2 pF and 5 nH that is 3.6 ohm at 500 MHz, and a flat negative conductance then has
@@ -115,12 +131,12 @@ Findings of the design review
      - Sign-off extracts every cell with wire resistance. Cb2's bottom plate returns on Q2's emitter
        bar through via fields, B2 reaches the top plate through one wide stack, and the extracted
        loop is held to 1 ohm by a row of our own. The HBT straps, which the extraction leaves out,
-       are estimated from the geometry in the core's design note. ``hohga::zin`` will model the
-       remaining resistance.
+       are estimated from the geometry in the core's design note, and ``hohga::design`` puts them
+       and the loops of Cb1 and Cb2 into the nodal solve.
      - The rc run of the first core on commit 37d53bd (31.5 ohm of B2 wire and 9.2 ohm of VSS mesh,
        L at 1 GHz 2.55 nH at tt) and of the redrawn core on commit e26ca2c (0.93 ohm, L from 5.01
-       to 5.44 nH, Q 0.938). The row cb2_loop with the fault cb2_return_mesh. The zin model of the
-       loop comes with ``hohga::zin`` (pending).
+       to 5.44 nH, Q 0.938). The row cb2_loop with the fault cb2_return_mesh. The zin test
+       ``zin-extras-move`` shows rcb1 and rcb2 acting on Z.
    * - 23
      - The ring bench's 100 fC kick into about 0.25 pF at P was taken as a 0.4 V step, far from
        small signal.

@@ -135,6 +135,58 @@ Design review finding 1 is kept by ``zin-finding1``: for its values the closed f
 5 nH gives Rf1 = 26.7 kohm, Cf1 = 1.21 pF, Rf2 = 27.1 kohm and Cf2 = 2.84 pF, and the nodal solve
 gives 21.15, 21.65 and 23.03 nH at 0.1, 0.5 and 1 GHz.
 
+Sizing the core
+---------------
+
+``hohga::design`` (``bin/hohga design``, ``make design``) sizes hohga_core for a target L at
+500 MHz at the drawn IC2. For each count of M_e1 fingers (20 uA each) it runs an operating point
+of the cell's netlist with M_e1 and the C1 feed resized, and for each Cb1, Cb2, Rs and position of
+Rin between the bounds of eq. 3.4 and 3.8 it asks the closed form for whatever L makes the nodal
+solve land on the target. The nodal solve then carries everything we know of:
+
+* Q1 and Q2 with gm, gpi, re and rb from the operating point, and Cpi and Cmu fitted to the
+  y-parameters of each HBT alone at its own terminal voltages (an AC run at 500 MHz). At the
+  first core's bias the operating point alone gave Cpi 19% low for both, the listed miss above.
+* The admittance to ground at P, B1, B2 and C1 of everything that is not the gyrator (the MOS
+  current sources, the feed and the clamp), from AC runs of the cell with Q1, Q2, the rsil strings
+  and the capacitors taken out and each node held at its operating voltage. Q1's collector is
+  therefore no AC ground: the clamp leaves about 1.7 kohm at C1, and Cmu1 then loads B1 with
+  about 17 times its value. On the first core, grounding C1 in ngspice moved L at 500 MHz from
+  5.04 to 4.84 nH.
+* Each rsil string as a ladder of four RC sections with its body on B2, its resistance and body
+  capacitance from the kit's model (2 x 4.5 ohm um/w of heads and 7 ohm per square of w + 0.02 um,
+  90 aF/um2 and 25 aF/um of edge). One pi section per string put L about 3% high at 500 MHz.
+* The strap estimates of doc/hohga_core.rst in re, rb and the loops of Cb1 and Cb2, and the 55 mohm
+  of the kit's cmim model in each loop.
+
+A candidate is rejected when a part leaves the kit's drawable range (cmim side under 1.14 um or
+over 8 pF, rsil segments under 0.5 um), when a string does not fit under its plate, when the nodal
+L at 500 MHz misses the target by more than 5% or at 100 MHz or 1 GHz by more than 15%, when
+Re(Z) is not above zero from 100 kHz to 20 GHz, or when the DC budget fails. The budget puts two
+VBEs at -1.0 mV/K in V(B1) and +3100 ppm/K in the rsil strings, and holds V(P) = V(B1) - Ish
+(Rf1 + Rf2 + Rs) within 0.5 to 1.35 V from -40 to 85 C, and VBC1 at or below zero. Ish is
+0.65 V/(Rf1 + Rf2 + Rs). Of the rest the flattest Re(Z) from 10 MHz to 1 GHz wins (its max/min
+ratio), and on a tie the lower IC1.
+
+The run of ``make design`` that wrote today's values file looked at 1080 candidates, rejected 964
+and picked 18 fingers of M_e1 (IC1 = 0.363 mA), Cb1 = 0.1 pF, Cb2 = 2.5 pF, Rs = 400 ohm and Rin
+at the geometric mean: Rf1 = 4.90 kohm, Cf1 = 1.66 pF, Rf2 = 14.6 kohm, Cf2 = 1.67 pF, Ish =
+32.7 uA. Its nodal Re(Z) is flat within 13.85 to 13.98 ohm (1.009:1) from 10 MHz to 1 GHz, Q at
+500 MHz is 1.13, and L is 4.90 nH at 100 MHz and 5.48 nH at 1 GHz. Rs flattens Re(Z) because,
+with the bodies of the strings, it cancels the rise above 200 MHz. A run on the first core's
+values alone (15 fingers, Cb1 = 0.2 pF, Cb2 = 2.2 pF) gave 13.96 to 27.45 ohm without Rs and
+13.92 to 18.92 ohm with 220 ohm.
+
+The nodal solve does not hold Q2's self-heating, whose thermal pole lies near 30 MHz. In an
+ngspice run of the first core with both HBTs replaced by their linear hybrid-pi, L at 100 MHz was
+5.51 nH against 4.97 nH with the real devices, while at 500 MHz the two agreed within 1%. So the
+nodal L below about 200 MHz reads high, and Re(Z) gains a step of about 1 ohm below 30 MHz that
+the flatness figure does not see.
+
+The test ``design-against-schematic`` compares the values file's prediction for the schematic
+(without the strap estimates) with an ngspice AC run of the schematic netlist at tt: 4.906 nH and
+13.71 ohm predicted, 4.940 nH and 13.95 ohm from ngspice at 500 MHz (0.7% and 1.7%, limit 2%).
+
 Faults
 ------
 
@@ -149,4 +201,4 @@ Open
   the AC run's. The cause is not found; the VBIC charge terms that couple the two junctions are
   not printed by the operating point and are one candidate. Until it is found, a Cpi taken from
   ``hohga::oppoint`` is low by about that much.
-* The design command, the corner table and the trim pick are not built yet (signoff/pending).
+* The trim pick is not built yet (signoff/pending).

@@ -241,14 +241,25 @@ def strap(sheet, strip, y1, y2):
 
 def string(sheet, segments, x, y, pitch):
     """Straight rsil PCells side by side from x, each (w, l) of segments with its body from y, joined in
-    series by Metal1 at alternate ends. Returns the Metal1 heads left free at both ends of the string."""
+    series by Metal1 at alternate ends, the first pair at the top. Returns the (bottom, top) Metal1 heads
+    of every segment."""
     heads = []
     for index, (width, length) in enumerate(segments):
         inst = sheet.place("rsil", x + index * pitch, y, w="%gu" % width, l="%gu" % length)
         heads.append(sheet.boxes(inst, "Metal1"))
     for index in range(1, len(heads)):
-        end = 1 if index % 2 else 0
+        end = joint(index)
         left, right = heads[index - 1][end], heads[index][end]
         sheet.rect("Metal1", left.left, left.bottom, right.right, left.top)
+    return heads
+
+
+def joint(index):
+    """0 where a string joins segment index to the one before it at the bottom, 1 at the top."""
+    return index % 2
+
+
+def ends(heads):
+    """The Metal1 heads left free at both ends of a string."""
     last = len(heads) - 1
-    return heads[0][0], heads[last][0 if last % 2 else 1]
+    return heads[0][0], heads[last][1 - joint(last)]

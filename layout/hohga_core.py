@@ -1,8 +1,9 @@
 """Layout of hohga_core, the gyrator active inductor, with every size read from its netlist.
 
 Three bands from the bottom up: the PMOS mirrors in one VDD NWell with Cb2 above them; the NMOS row,
-the HBTs and Cb1 over the clamp diodes; then Cf2 and Cf1, each over its own rsil string, both strings
-in one NWell tied to B2. Run as klayout -zz -r hohga_core.py -rd netlist=X.spice -rd output=Y.gds.
+the HBTs and Cb1 over the clamp diodes; then Cf2 over the string of Rs and Rf2, and Cf1 over that of
+Rf1, both strings in one NWell tied to B2.
+Run as klayout -zz -r hohga_core.py -rd netlist=X.spice -rd output=Y.gds.
 """
 
 import os
@@ -12,7 +13,7 @@ import pya
 
 sys.dont_write_bytecode = True  # keep layout/ free of __pycache__
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import CUTS, Sheet, contacts, gate_bar, read_subckt, snap, snap_box, strap, string, tie  # noqa: E402
+from draw import CUTS, Sheet, contacts, ends, gate_bar, joint, read_subckt, snap, snap_box, strap, string, tie  # noqa: E402
 
 CELL = "hohga_core"
 MOST_FINGERS = 30
@@ -28,6 +29,31 @@ B1_ISLAND = 3.6
 B2_ISLAND = 6.0
 
 devices = read_subckt(netlist, CELL)  # noqa: F821 (set by -rd)
+
+
+def sized_values():
+    """The values file that bin/hohga design writes, as {key: text}."""
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tcl", "hohga_core_values.tcl")
+    values = {}
+    for line in open(path):
+        words = line.split()
+        if len(words) == 3 and words[0] == "set" and words[1].startswith("hohga_core("):
+            values[words[1][len("hohga_core("):-1]] = words[2]
+    return values
+
+
+# The netlist must carry the sizes of the values file, or the layout would follow a stale schematic
+values = sized_values()
+for name, key in (("XCb1", "cb1"), ("XCb2", "cb2"), ("XCf1", "cf1"), ("XCf2", "cf2")):
+    for side in ("w", "l"):
+        if abs(devices[name].um(side) - float(values["%s_%s" % (key, side)]) * 1e6) > 1e-6:
+            raise ValueError("%s %s differs from the values file" % (name, side))
+for prefix, key in (("XRf1", "rf1"), ("XRf2", "rf2"), ("XRs", "rs")):
+    segments = [device for name, device in devices.items() if name == prefix or name.startswith(prefix + "[")]
+    if len(segments) != int(values[key + "_count"]):
+        raise ValueError("%s has %d segments, the values file %s" % (prefix, len(segments), values[key + "_count"]))
+    if any(abs(one.um("l") - float(values[key + "_l"]) * 1e6) > 1e-6 for one in segments):
+        raise ValueError("%s segment length differs from the values file" % prefix)
 sheet = Sheet(CELL)
 rect, wire, stack, label, via = sheet.rect, sheet.wire, sheet.stack, sheet.label, sheet.via
 
@@ -449,7 +475,8 @@ field("P band", "Metal2", "Metal3", p_band)
 label("Metal3", "P", box(q2_collector.center().x - 0.5, p_band.bottom, q2_collector.center().x + 0.5, p_band.top))
 
 # B1: the stack between Cb1 and Q1, from Q1's base up into the Cb1 top plate
-b1_island = snap_box(box(b1_island_left, q1_inner.bottom + 0.25, q1_emitter.left - EMITTER_SPACE, q1_outer.top - 0.2))
+b1_island_right = q1_emitter.left - EMITTER_SPACE
+b1_island = snap_box(box(b1_island_right - B1_ISLAND, q1_inner.bottom + 0.25, b1_island_right, q1_outer.top - 0.2))
 rect("Metal1", b1_island.left, b1_island.bottom, q1_base.right, q1_base.top)
 for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
     sheet.box(name, b1_island)
@@ -466,14 +493,20 @@ band_y = snap(cb1_plate.top + PLATE_GAP)
 cf2_plate, cf2_mim, cf2_top = cap("XCf2", 0, band_y)
 cf1_plate, cf1_mim, cf1_top = cap("XCf1", cf2_plate.right + PLATE_GAP, band_y)
 
-rf2 = chain("XRf2", "B1")
+# Rs leads the Rf2 string from its B1 end, so that the Rs/Rf2 joint is N2
+rs = chain("XRs", "B1")
+rf2 = rs + chain("XRf2", "N2")
 rf1 = chain("XRf1", "N1")
+if joint(len(rs)):
+    raise ValueError("Rs does not end at the bottom of the Rf2 string")
 longest = max(device.um("l") for device in rf1 + rf2)
 string_y = snap(band_y + (cf2_plate.height() - longest) / 2)
 rf2_x = snap(cf2_plate.right - 1.5 - (len(rf2) - 1) * RSIL_PITCH - 0.5)
-b1_head, rf2_n1 = string(sheet, [(one.um("w"), one.um("l")) for one in rf2], rf2_x, string_y, RSIL_PITCH)
+rf2_heads = string(sheet, [(one.um("w"), one.um("l")) for one in rf2], rf2_x, string_y, RSIL_PITCH)
+b1_head, rf2_n1 = ends(rf2_heads)
+rs_joint = rf2_heads[len(rs)][0]
 rf1_x = snap(cf1_plate.left + 0.6)
-rf1_n1, p_head = string(sheet, [(one.um("w"), one.um("l")) for one in rf1], rf1_x, string_y, RSIL_PITCH)
+rf1_n1, p_head = ends(string(sheet, [(one.um("w"), one.um("l")) for one in rf1], rf1_x, string_y, RSIL_PITCH))
 
 # The well spans the whole N1 plate of Cf2, so that it faces B2 rather than the substrate, but only
 # the string under the P plate of Cf1, which would otherwise gain capacitance to B2.
@@ -494,14 +527,16 @@ well_tap_x = snap(well_tie.center().x)
 vbar("Metal1", well_tap_x, well_tie.bottom + 0.2, cb1_plate.top - 0.5, 0.4)
 stack("Metal1", "Metal5", well_tap_x, snap(cb1_plate.top - 0.5))
 
-# N1: the two string ends, into the Cf2 plate, and the Cf1 top plate through a Cf2 tab
-rect("Metal1", rf2_n1.left, rf2_n1.bottom, rf1_n1.right, rf2_n1.top)
+# N1: both string ends into the Cf2 plate beside the last Rf2 segment, and the Cf1 top plate through a tab
 n1_stack_x = snap(rf2_n1.right + 0.6)
-stack("Metal1", "Metal5", n1_stack_x, snap(rf2_n1.center().y))
+for head in (rf2_n1, rf1_n1):
+    rect("Metal1", min(head.left, n1_stack_x), head.bottom, max(head.right, n1_stack_x), head.top)
+    stack("Metal1", "Metal5", n1_stack_x, snap(head.center().y))
 # N1 sits in series between Cf1 and Cf2, so the tab carries a field of TopVia1 rather than one cut.
-# The pad keeps the 1.64 of TM1.b from the Cf2 top plate, which is wider than the 0.6 of MIM.e.
+# The pad keeps the 1.64 of TM1.b from the Cf2 top plate, which is wider than the 0.6 of MIM.e, and
+# from the lower of the two top plates, since the PCell's top plate inset moves with the cap size.
 n1_tab = rect("Metal5", cf2_plate.right - 4.0, q2_emitter.top + 0.25, cf2_plate.right, cf2_plate.bottom + 0.1)
-n1_pad = rect("TopMetal1", n1_tab.left, n1_tab.bottom, n1_tab.right, cf2_top.bottom - 1.64)
+n1_pad = rect("TopMetal1", n1_tab.left, n1_tab.bottom, n1_tab.right, min(cf2_top.bottom, cf1_top.bottom) - 1.64)
 field("N1 tab", "Metal5", "TopMetal1", n1_pad)
 n1_drop_x = snap(cf1_mim.left + 1.8)
 rect("TopMetal1", n1_pad.left, n1_pad.bottom, n1_drop_x + 0.82, n1_pad.top)
@@ -514,9 +549,17 @@ p_column = rect("Metal4", p_column_x - 2.0, p_band.bottom, p_column_x + 0.5, cf1
 field("P column", "Metal3", "Metal4", box(p_column.left, p_band.bottom, p_column.right, p_band.top))
 field("P column to the Cf1 plate", "Metal4", "Metal5", box(p_column.left, cf1_plate.bottom + 0.2, p_column.right, p_column.top))
 
-# B1: Cb1 and Cf2 top plates, the Rf2 end and the ish drain into the B1 stack
-bridge_x = snap(cb1_mim.left + 4.0)
-vbar("TopMetal1", bridge_x, cb1_top.top - 1.0, cf2_top.bottom + 1.0, 1.64)
+# N2: the Rs/Rf2 joint out past the left edge of the Cf2 plate on Metal2, and up to its top plate.
+# The stack stands clear of every Metal5 plate, since its Metal5 pad would short N2 to the N1 plate
+# of Cf2 or the B2 plate of Cb1.
+n2_y = snap(rs_joint.top - 0.25)
+n2_x = snap(cf2_plate.left - PLATE_SPACE - 0.31)
+stack("Metal1", "Metal2", rs_joint.center().x, n2_y, 0.5, 0.5)
+hbar("Metal2", n2_x, rs_joint.center().x, n2_y, 0.5)
+stack("Metal2", "TopMetal1", n2_x, n2_y, 0.62, 0.62)
+rect("TopMetal1", n2_x, n2_y - 0.82, cf2_top.left + 1.0, n2_y + 0.82)
+
+# B1: the Rs end and the ish drain into the B1 stack
 b1_column_x = snap(b1_island.center().x)
 b1_over_y = snap(max(d2_outer.top, q1_outer.top) + 0.5)
 wire("Metal1", [(b1_head.center().x, b1_head.center().y), (b1_head.center().x, b1_over_y), (b1_column_x, b1_over_y),

@@ -46,6 +46,13 @@ test ac-falling-l {L falls with frequency: l_max at 100 MHz, l_min at 1 GHz, rin
         [near [dict get $v rin_min_ohm] [lindex $z100k 0] 2e-3] [near [dict get $v rin_wide_ohm] [lindex $z2g 0] 2e-3]
 } -result {1 1 1 1}
 
+test ac-flatness {max over min of Re(Z) from 10 MHz to 1 GHz: 1 for a series R, rising for a shunted L} -body {
+    set flat [dict get [run_bench ac ac_series_rl] r_flatness]
+    set rising [dict get [run_bench ac ac_rl_shunt] r_flatness]
+    set expected [expr {[lindex [z_stand_in 1e9 4 5e-9 0 100] 0]/[lindex [z_stand_in 1e7 4 5e-9 0 100] 0]}]
+    list [near $flat 1.0 1e-6] [near $rising $expected 2e-3] [expr {$expected > 1.5}]
+} -result {1 1 1}
+
 test ac-no-cell {a deck without the cell fails} -body {
     run_bench ac ac_wrong_name
 } -returnCodes error -match glob -result {ngspice:*}

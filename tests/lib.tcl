@@ -1,6 +1,7 @@
 # Shared by the tests: run one of the sign-off decks with a stand-in for the cell
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl size_core.tcl]
+lappend auto_path [file join $root tcl]
+package require hohga
 
 # Values printed as "name = number" by the deck benches/BENCH.sp run on tests/cases/CASE.sp.
 # Any ngspice error, or a deck that prints nothing, is an error here.
@@ -8,7 +9,7 @@ proc run_bench {bench case} {
     set folder [file join $::root build tests ${bench}_$case]
     file delete -force $folder
     file mkdir $folder
-    size::spiceinit $folder
+    hohga::spiceinit $folder
     set stream [open [file join $::root benches $bench.sp]]
     set lines {}
     foreach line [lrange [split [read $stream] \n] 1 end] {

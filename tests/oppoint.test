@@ -61,6 +61,14 @@ test oppoint-re-wcs-hot {re at wcs and 85 C against the kit's law by hand} -body
     near [dict get $op re_t] 33.630 0.002
 } -result 1
 
+test oppoint-wrapped {an instance inside a subcircuit, and node voltages} -body {
+    set op [hohga::oppoint [file join $root tests cases oppoint_wrapped.sp] xw.xq1 -nodes {b c} \
+        -run [file join $root build tests oppoint]]
+    set alone [dict get [hohga::oppoint $single xq1 -run [file join $root build tests oppoint]] xq1]
+    list [near [dict get $op xw.xq1 gm_eff] [dict get $alone gm_eff] 1e-6] [dict get $op xw.xq1 re] \
+        [near [dict get $op nodes b] 0.86 1e-6] [near [dict get $op nodes c] 1.0 1e-6]
+} -result {1 28.52 1 1}
+
 test oppoint-missing-instance {an instance that is not in the netlist is an error} -body {
     hohga::oppoint $single xq9 -run [file join $root build tests oppoint]
 } -returnCodes error -match glob -result {ngspice failed*}

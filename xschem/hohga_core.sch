@@ -4,15 +4,170 @@ K {}
 V {}
 S {}
 E {}
-T {hohga_core: gyrator active inductor core, fixed IC2} -820 -560 0 0 0.5 0.5 {}
-T {bias from IBIAS (20 uA sink), unit 4u/1u} -820 -500 0 0 0.3 0.3 {}
-T {feedback network: rsil strings of equal segments, bodies tied to B2} -820 -90 0 0 0.3 0.3 {}
-T {Q1 collector clamp} 380 -340 0 0 0.3 0.3 {}
-C {iopin.sym} 700 -520 0 0 {name=p1 lab=P}
-C {iopin.sym} 700 -490 0 0 {name=p2 lab=VDD}
-C {iopin.sym} 700 -460 0 0 {name=p3 lab=VSS}
-C {iopin.sym} 700 -430 0 0 {name=p4 lab=IBIAS}
-C {sg13g2_pr/sg13_hv_pmos.sym} -780 -400 0 0 {name=MREF
+T {@name  @model
+w=@w l=@l ng=@ng} -365 -748 0 0 0.2 0.2 {name=M_c2c layer=13}
+T {Rf1[12:0]  rsil
+w/l=@w / @l
+body B2} -182 -552 0 0 0.2 0.2 {name=Rf1[11:1] layer=13}
+T {Rf2[36:0]  rsil
+w/l=@w / @l
+body B2} 98 -232 0 0 0.2 0.2 {name=Rf2[35:1] layer=13}
+T {@name  rsil
+w/l=@w / @l
+body B2} 398 -22 0 0 0.2 0.2 {name=Rs[1] layer=13}
+T {@name  rppd
+w/l=@w / @l
+body VSS} 998 -162 0 0 0.2 0.2 {name=Rcl layer=13}
+T {hohga_core: gyrator active inductor core} -1100 -1160 0 0 0.6 0.6 {}
+T {Sizes written as tcleval() are read from tcl/hohga_core_values.tcl, which bin/hohga design writes.
+The segment counts in the names of Rf1, Rf2 and Rs must match rf1_count, rf2_count and rs_count there.
+Each string is drawn as its two end segments and the vector between them, so that its ends can be wired.
+MOS widths are converted to um on the way because the kit's drc check reads a MOS w in um.} -1100 520 0 0 0.3 0.3 {}
+T {IBIAS mirrors} -1040 -680 0 0 0.4 0.4 {}
+T {Q2 current source
+and cascode} -560 -1090 0 0 0.35 0.35 {}
+T {Feedback network} -260 -780 0 0 0.4 0.4 {}
+T {B1 source} 460 -1090 0 0 0.35 0.35 {}
+T {Q1 collector feed} 680 -1090 0 0 0.35 0.35 {}
+T {C1 clamp} 920 -260 0 0 0.35 0.35 {}
+T {Q1 emitter
+follower} 590 -40 0 0 0.35 0.35 {}
+T {Q2 common emitter} -330 290 0 0 0.35 0.35 {}
+T {B2 sink} 0 320 0 0 0.35 0.35 {}
+N -1100 -1000 -980 -1000 {}
+N -980 -1000 -840 -1000 {}
+N -840 -1000 -640 -1000 {}
+N -640 -1000 -380 -1000 {}
+N -380 -1000 540 -1000 {}
+N 540 -1000 780 -1000 {}
+N 780 -1000 1120 -1000 {}
+N -1100 480 -840 480 {}
+N -840 480 -640 480 {}
+N -640 480 -380 480 {}
+N -380 480 -20 480 {}
+N -20 480 280 480 {}
+N 280 480 860 480 {}
+N 860 480 980 480 {}
+N 980 480 1080 480 {}
+N 1080 480 1120 480 {}
+N -980 -1000 -980 -950 {}
+N -980 -950 -980 -920 {}
+N -840 -1000 -840 -950 {}
+N -840 -950 -840 -920 {}
+N -940 -920 -910 -920 {}
+N -910 -920 -880 -920 {}
+N -910 -920 -910 -860 {}
+N -910 -860 -980 -860 {}
+N -980 -890 -980 -860 {}
+N -980 -860 -980 -800 {}
+N -980 -800 -1100 -800 {}
+N -640 -1000 -640 -950 {}
+N -640 -950 -640 -920 {}
+N -680 -920 -720 -920 {}
+N -720 -920 -720 -860 {}
+N -720 -860 -640 -860 {}
+N -840 420 -840 450 {}
+N -840 450 -840 480 {}
+N -640 420 -640 450 {}
+N -640 450 -640 480 {}
+N -800 420 -760 420 {}
+N -760 420 -680 420 {}
+N -760 420 -760 360 {}
+N -760 360 -840 360 {}
+N -840 -890 -840 -300 {}
+N -840 -300 -840 360 {}
+N -840 360 -840 390 {}
+N -640 -890 -640 -860 {}
+N -640 -860 -640 -300 {}
+N -640 -300 -640 390 {}
+N 540 -1000 540 -950 {}
+N 540 -950 540 -920 {}
+N 780 -1000 780 -950 {}
+N 780 -950 780 -920 {}
+N -380 -1000 -380 -950 {}
+N -380 -950 -380 -920 {}
+N -380 -890 -380 -810 {}
+N -380 -810 -380 -790 {}
+N -380 -760 -340 -760 {}
+N -380 -730 -380 -700 {}
+N -380 -700 -380 -100 {}
+N -380 -100 -380 230 {}
+N -380 -100 -540 -100 {}
+N -380 260 -380 290 {}
+N -380 290 -380 480 {}
+N -200 -700 -200 -660 {}
+N -200 -400 -200 -380 {}
+N -380 -700 -200 -700 {}
+N -200 -700 0 -700 {}
+N 0 -700 0 -570 {}
+N 0 -510 0 -380 {}
+N 80 -380 80 -340 {}
+N 80 -80 80 -60 {}
+N -200 -380 0 -380 {}
+N 0 -380 40 -380 {}
+N 40 -380 80 -380 {}
+N 80 -380 280 -380 {}
+N 280 -380 280 -250 {}
+N 280 -190 280 -60 {}
+N 80 -60 280 -60 {}
+N 280 -60 330 -60 {}
+N 330 -60 380 -60 {}
+N 380 -60 380 -30 {}
+N 380 60 460 60 {}
+N 460 60 540 60 {}
+N 540 60 620 60 {}
+N 620 60 740 60 {}
+N 540 -890 540 60 {}
+N 780 60 860 60 {}
+N 860 60 860 480 {}
+N 620 60 620 130 {}
+N 620 190 620 260 {}
+N 780 90 780 260 {}
+N 780 260 620 260 {}
+N 620 260 450 260 {}
+N 450 260 280 260 {}
+N 280 260 -20 260 {}
+N -20 260 -340 260 {}
+N 280 260 280 330 {}
+N 280 390 280 480 {}
+N -20 260 -20 390 {}
+N -20 420 -20 450 {}
+N -20 450 -20 480 {}
+N 780 -890 780 -200 {}
+N 780 -200 780 30 {}
+N 780 -200 880 -200 {}
+N 880 -200 980 -200 {}
+N 980 -200 980 -170 {}
+N 980 -110 980 -80 {}
+N 980 -80 980 -50 {}
+N 980 -80 950 -80 {}
+N 950 -80 920 -80 {}
+N 920 -80 920 -20 {}
+N 920 -20 940 -20 {}
+N 980 -20 1080 -20 {}
+N 1080 -20 1080 480 {}
+N 980 10 980 60 {}
+N 980 60 980 90 {}
+N 980 60 950 60 {}
+N 950 60 920 60 {}
+N 920 60 920 120 {}
+N 920 120 940 120 {}
+N 980 120 980 150 {}
+N 980 150 980 480 {}
+N -980 -920 -980 -950 {}
+N -840 -920 -840 -950 {}
+N -640 -920 -640 -950 {}
+N -380 -920 -380 -950 {}
+N 540 -920 540 -950 {}
+N 780 -920 780 -950 {}
+N -840 420 -840 450 {}
+N -640 420 -640 450 {}
+N -20 420 -20 450 {}
+C {iopin.sym} -540 -100 0 1 {name=p1 lab=P}
+C {iopin.sym} -1100 -1000 0 1 {name=p2 lab=VDD}
+C {iopin.sym} -1100 480 0 1 {name=p3 lab=VSS}
+C {iopin.sym} -1100 -800 0 1 {name=p4 lab=IBIAS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -960 -920 0 1 {name=MREF
 l=1u
 w=4u
 ng=1
@@ -20,11 +175,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -760 -370 0 1 {name=l1 lab=IBIAS}
-C {lab_pin.sym} -800 -400 0 0 {name=l2 lab=IBIAS}
-C {lab_pin.sym} -760 -430 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} -760 -400 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} -620 -400 0 0 {name=MPN
+C {sg13g2_pr/sg13_hv_pmos.sym} -860 -920 0 0 {name=MPN
 l=1u
 w=4u
 ng=1
@@ -32,11 +183,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -600 -370 0 1 {name=l5 lab=NREF}
-C {lab_pin.sym} -640 -400 0 0 {name=l6 lab=IBIAS}
-C {lab_pin.sym} -600 -430 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} -600 -400 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} -460 -400 0 0 {name=MCAS
+C {sg13g2_pr/sg13_hv_pmos.sym} -660 -920 0 0 {name=MCAS
 l=0.5u
 w=0.5u
 ng=1
@@ -44,35 +191,23 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -440 -370 0 1 {name=l9 lab=CASP}
-C {lab_pin.sym} -480 -400 0 0 {name=l10 lab=CASP}
-C {lab_pin.sym} -440 -430 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} -440 -400 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -400 0 0 {name=M_ish
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 -920 0 0 {name=M_ish
 l=1u
-w=5.24u
+w="tcleval([format %gu [expr $::hohga_core(mish_w)*1e6]])"
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -280 -370 0 1 {name=l13 lab=B1}
-C {lab_pin.sym} -320 -400 0 0 {name=l14 lab=IBIAS}
-C {lab_pin.sym} -280 -430 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} -280 -400 0 1 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} -140 -400 0 0 {name=M_feed
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 -920 0 0 {name=M_feed
 l=1u
-w=80u
-ng=20
+w="tcleval([format %gu [expr $::hohga_core(mfeed_w)*1e6]])"
+ng="tcleval($::hohga_core(mfeed_ng))"
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -120 -370 0 1 {name=l17 lab=C1}
-C {lab_pin.sym} -160 -400 0 0 {name=l18 lab=IBIAS}
-C {lab_pin.sym} -120 -430 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} -120 -400 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 20 -400 0 0 {name=M_c2
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -920 0 0 {name=M_c2
 l=1u
 w=580u
 ng=145
@@ -80,23 +215,16 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 40 -370 0 1 {name=l21 lab=MID}
-C {lab_pin.sym} 0 -400 0 0 {name=l22 lab=IBIAS}
-C {lab_pin.sym} 40 -430 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} 40 -400 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 20 -260 0 0 {name=M_c2c
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -760 0 0 {name=M_c2c
 l=0.5u
 w=580u
 ng=145
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
+hide_texts=true
 }
-C {lab_pin.sym} 40 -230 0 1 {name=l25 lab=P}
-C {lab_pin.sym} 0 -260 0 0 {name=l26 lab=CASP}
-C {lab_pin.sym} 40 -290 0 1 {name=l27 lab=MID}
-C {lab_pin.sym} 40 -260 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} -620 280 0 0 {name=MNREF
+C {sg13g2_pr/sg13_hv_nmos.sym} -820 420 0 1 {name=MNREF
 l=1u
 w=4u
 ng=1
@@ -104,11 +232,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -600 250 0 1 {name=l29 lab=NREF}
-C {lab_pin.sym} -640 280 0 0 {name=l30 lab=NREF}
-C {lab_pin.sym} -600 310 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} -600 280 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -460 280 0 0 {name=MNCAS
+C {sg13g2_pr/sg13_hv_nmos.sym} -660 420 0 0 {name=MNCAS
 l=1u
 w=4u
 ng=1
@@ -116,41 +240,25 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -440 250 0 1 {name=l33 lab=CASP}
-C {lab_pin.sym} -480 280 0 0 {name=l34 lab=NREF}
-C {lab_pin.sym} -440 310 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} -440 280 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 280 0 0 {name=M_e1
+C {sg13g2_pr/sg13_hv_nmos.sym} -40 420 0 0 {name=M_e1
 l=1u
-w=60u
-ng=15
+w="tcleval([format %gu [expr $::hohga_core(me1_w)*1e6]])"
+ng="tcleval($::hohga_core(me1_ng))"
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -280 250 0 1 {name=l37 lab=B2}
-C {lab_pin.sym} -320 280 0 0 {name=l38 lab=NREF}
-C {lab_pin.sym} -280 310 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} -280 280 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 200 100 0 0 {name=Q1
+C {sg13g2_pr/npn13G2.sym} 760 60 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {lab_pin.sym} 220 70 0 1 {name=l41 lab=C1}
-C {lab_pin.sym} 180 100 0 0 {name=l42 lab=B1}
-C {lab_pin.sym} 220 130 0 1 {name=l43 lab=B2}
-C {lab_pin.sym} 220 100 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 360 100 0 0 {name=Q2
+C {sg13g2_pr/npn13G2.sym} -360 260 0 1 {name=Q2
 model=npn13G2
 spiceprefix=X
 Nx=10
 }
-C {lab_pin.sym} 380 70 0 1 {name=l45 lab=P}
-C {lab_pin.sym} 340 100 0 0 {name=l46 lab=B2}
-C {lab_pin.sym} 380 130 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 380 100 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/rppd.sym} 420 -260 0 0 {name=Rcl
+C {sg13g2_pr/rppd.sym} 980 -140 0 1 {name=Rcl
 w=0.5e-6
 l=2e-6
 model=rppd
@@ -158,82 +266,149 @@ body=VSS
 spiceprefix=X
 b=0
 m=1
+hide_texts=true
 }
-C {lab_pin.sym} 420 -290 0 1 {name=l49 lab=C1}
-C {lab_pin.sym} 420 -230 0 1 {name=l50 lab=CL1}
-C {sg13g2_pr/npn13G2.sym} 540 -200 0 0 {name=D1
+C {sg13g2_pr/npn13G2.sym} 960 -20 0 0 {name=D1
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {lab_pin.sym} 560 -230 0 1 {name=l51 lab=CL1}
-C {lab_pin.sym} 520 -200 0 0 {name=l52 lab=CL1}
-C {lab_pin.sym} 560 -170 0 1 {name=l53 lab=CL2}
-C {lab_pin.sym} 560 -200 0 1 {name=l54 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 540 -60 0 0 {name=D2
+C {sg13g2_pr/npn13G2.sym} 960 120 0 0 {name=D2
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {lab_pin.sym} 560 -90 0 1 {name=l55 lab=CL2}
-C {lab_pin.sym} 520 -60 0 0 {name=l56 lab=CL2}
-C {lab_pin.sym} 560 -30 0 1 {name=l57 lab=VSS}
-C {lab_pin.sym} 560 -60 0 1 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -780 0 0 0 {name=Cb1
+C {sg13g2_pr/cap_cmim.sym} 620 160 0 0 {name=Cb1
 model=cap_cmim
-w=11.49e-6
-l=11.49e-6
+w="tcleval($::hohga_core(cb1_w))"
+l="tcleval($::hohga_core(cb1_l))"
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} -780 -30 0 1 {name=l59 lab=B1}
-C {lab_pin.sym} -780 30 0 1 {name=l60 lab=B2}
-C {sg13g2_pr/cap_cmim.sym} -640 0 0 0 {name=Cb2
+C {sg13g2_pr/cap_cmim.sym} 280 360 0 0 {name=Cb2
 model=cap_cmim
-w=38.24e-6
-l=38.24e-6
+w="tcleval($::hohga_core(cb2_w))"
+l="tcleval($::hohga_core(cb2_l))"
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} -640 -30 0 1 {name=l61 lab=B2}
-C {lab_pin.sym} -640 30 0 1 {name=l62 lab=VSS}
-C {sg13g2_pr/rsil.sym} -500 0 0 0 {name=Rf1[28:0]
-w=0.5e-6
-l=27.85e-6
+C {sg13g2_pr/rsil.sym} -200 -630 0 0 {name=Rf1[12]
+w="tcleval($::hohga_core(rf1_w))"
+l="tcleval($::hohga_core(rf1_l))"
 model=rsil
 body=B2
 spiceprefix=X
 b=0
 m=1
+hide_texts=true
 }
-C {lab_pin.sym} -500 -30 0 1 {name=l63 lab=P,RF1N[27:0]}
-C {lab_pin.sym} -500 30 0 1 {name=l64 lab=RF1N[27:0],N1}
-C {sg13g2_pr/cap_cmim.sym} -360 0 0 0 {name=Cf1
-model=cap_cmim
-w=32.73e-6
-l=32.73e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} -360 -30 0 1 {name=l65 lab=N1}
-C {lab_pin.sym} -360 30 0 1 {name=l66 lab=P}
-C {sg13g2_pr/rsil.sym} -220 0 0 0 {name=Rf2[33:0]
-w=0.5e-6
-l=27.24e-6
+C {sg13g2_pr/rsil.sym} -200 -530 0 0 {name=Rf1[11:1]
+w="tcleval($::hohga_core(rf1_w))"
+l="tcleval($::hohga_core(rf1_l))"
 model=rsil
 body=B2
 spiceprefix=X
 b=0
 m=1
+hide_texts=true
 }
-C {lab_pin.sym} -220 -30 0 1 {name=l67 lab=N1,RF2N[32:0]}
-C {lab_pin.sym} -220 30 0 1 {name=l68 lab=RF2N[32:0],B1}
-C {sg13g2_pr/cap_cmim.sym} -80 0 0 0 {name=Cf2
+C {sg13g2_pr/rsil.sym} -200 -430 0 0 {name=Rf1[0]
+w="tcleval($::hohga_core(rf1_w))"
+l="tcleval($::hohga_core(rf1_l))"
+model=rsil
+body=B2
+spiceprefix=X
+b=0
+m=1
+hide_texts=true
+}
+C {sg13g2_pr/cap_cmim.sym} 0 -540 2 1 {name=Cf1
 model=cap_cmim
-w=32.73e-6
-l=32.73e-6
+w="tcleval($::hohga_core(cf1_w))"
+l="tcleval($::hohga_core(cf1_l))"
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} -80 -30 0 1 {name=l69 lab=B1}
-C {lab_pin.sym} -80 30 0 1 {name=l70 lab=N1}
+C {sg13g2_pr/rsil.sym} 80 -310 0 0 {name=Rf2[36]
+w="tcleval($::hohga_core(rf2_w))"
+l="tcleval($::hohga_core(rf2_l))"
+model=rsil
+body=B2
+spiceprefix=X
+b=0
+m=1
+hide_texts=true
+}
+C {sg13g2_pr/rsil.sym} 80 -210 0 0 {name=Rf2[35:1]
+w="tcleval($::hohga_core(rf2_w))"
+l="tcleval($::hohga_core(rf2_l))"
+model=rsil
+body=B2
+spiceprefix=X
+b=0
+m=1
+hide_texts=true
+}
+C {sg13g2_pr/rsil.sym} 80 -110 0 0 {name=Rf2[0]
+w="tcleval($::hohga_core(rf2_w))"
+l="tcleval($::hohga_core(rf2_l))"
+model=rsil
+body=B2
+spiceprefix=X
+b=0
+m=1
+hide_texts=true
+}
+C {sg13g2_pr/cap_cmim.sym} 280 -220 2 1 {name=Cf2
+model=cap_cmim
+w="tcleval($::hohga_core(cf2_w))"
+l="tcleval($::hohga_core(cf2_l))"
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/rsil.sym} 380 0 0 0 {name=Rs[1]
+w="tcleval($::hohga_core(rs_w))"
+l="tcleval($::hohga_core(rs_l))"
+model=rsil
+body=B2
+spiceprefix=X
+b=0
+m=1
+hide_texts=true
+}
+C {lab_wire.sym} -840 -300 1 0 {name=l1 lab=NREF}
+C {lab_wire.sym} -640 -300 1 0 {name=l2 lab=CASP}
+C {lab_pin.sym} 500 -920 0 0 {name=l3 lab=IBIAS}
+C {lab_pin.sym} 740 -920 0 0 {name=l4 lab=IBIAS}
+C {lab_pin.sym} -420 -920 0 0 {name=l5 lab=IBIAS}
+C {lab_pin.sym} -420 -760 0 0 {name=l6 lab=CASP}
+C {lab_pin.sym} -340 -760 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} -200 -600 0 0 {name=l8 lab=RF1N[11]}
+C {lab_pin.sym} -200 -560 0 0 {name=l9 lab=RF1N[11:1]}
+C {lab_pin.sym} -200 -500 0 0 {name=l10 lab=RF1N[10:0]}
+C {lab_pin.sym} -200 -460 0 0 {name=l11 lab=RF1N[0]}
+C {lab_pin.sym} 80 -280 0 0 {name=l12 lab=RF2N[35]}
+C {lab_pin.sym} 80 -240 0 0 {name=l13 lab=RF2N[35:1]}
+C {lab_pin.sym} 80 -180 0 0 {name=l14 lab=RF2N[34:0]}
+C {lab_pin.sym} 80 -140 0 0 {name=l15 lab=RF2N[0]}
+C {lab_pin.sym} -60 420 0 0 {name=l16 lab=NREF}
+C {lab_wire.sym} -380 -810 1 0 {name=l17 lab=MID}
+C {lab_wire.sym} 40 -380 0 0 {name=l18 lab=N1}
+C {lab_wire.sym} 330 -60 0 0 {name=l19 lab=N2}
+C {lab_wire.sym} 460 60 0 0 {name=l20 lab=B1}
+C {lab_wire.sym} 450 260 0 0 {name=l21 lab=B2}
+C {lab_wire.sym} 880 -200 0 0 {name=l22 lab=C1}
+C {lab_wire.sym} 950 -80 0 0 {name=l23 lab=CL1}
+C {lab_wire.sym} 950 60 0 0 {name=l24 lab=CL2}
+C {sg13g2_pr/rsil.sym} 380 90 0 0 {name=Rs[0]
+w="tcleval($::hohga_core(rs_w))"
+l="tcleval($::hohga_core(rs_l))"
+model=rsil
+body=B2
+spiceprefix=X
+b=0
+m=1
+hide_texts=true
+}
+C {lab_pin.sym} 380 30 0 0 {name=l90 lab=RSN}
+C {lab_pin.sym} 380 120 0 0 {name=l91 lab=RSN}

@@ -37,26 +37,32 @@ proc hohga::ngspice {folder deck} {
     set stream [open $path w]
     puts $stream $deck
     close $stream
-    set failed [catch {exec ngspice -b $path 2>@1} log]
+    # stderr goes to a file of its own, since its warnings can land inside a line of stdout
+    set errors [file join $folder run.err]
+    set failed [catch {exec ngspice -b $path 2> $errors} log]
     set stream [open [file join $folder run.log] w]
     puts $stream $log
     close $stream
-    foreach line [split $log \n] {
+    set stream [open $errors]
+    set warnings [read $stream]
+    close $stream
+    foreach line [split "$log\n$warnings" \n] {
         if {[regexp -nocase {^\s*(error|fatal)\y|no such vector|simulation.*aborted|doAnalyses:|singular matrix} $line]} {
             set failed 1
         }
     }
     if {$failed} {
-        error "ngspice failed in $folder: [string trim [string range $log end-600 end]]"
+        error "ngspice failed in $folder: [string trim [string range "$log\n$warnings" end-600 end]]"
     }
     return $log
 }
 
 # options: -hbt typ|bcs|wcs -mos tt|ss|ff|sf|fs -res typ|bcs|wcs -cap typ|bcs|wcs -temp C
-#          -lines {deck lines after the netlist} -run folder
+#          -lines {deck lines after the netlist} -run folder -nodes {node ...}
+# The voltages of -nodes come back under the key "nodes".
 proc hohga::oppoint {netlist names args} {
     variable kit_sections
-    set options [dict create -hbt typ -mos tt -res typ -cap typ -temp 27 -lines {} -run build/oppoint]
+    set options [dict create -hbt typ -mos tt -res typ -cap typ -temp 27 -lines {} -run build/oppoint -nodes {}]
     foreach {key value} $args {
         if {![dict exists $options $key]} {
             error "unknown option $key"
@@ -87,27 +93,36 @@ proc hohga::oppoint {netlist names args} {
     lappend deck ".include [file normalize $netlist]" ".temp $temp"
     lappend deck {*}[dict get $options -lines]
     lappend deck ".control" "op"
-    set parts {ic gm gpi cbe cbex cbc cbcx cbep gx}
+    set parts {ic gm gpi cbe cbex cbc cbcx cbep cbcp gx}
     foreach name $names {
         if {![regexp {^[A-Za-z][\w.]*$} $name]} {
             error "not an instance path: '$name'"
         }
         set device "q.[string tolower $name].qnpn13g2"
-        lappend deck "echo \"model $name\"" "showmod $device : re xre rbx xrb tnom cbeo cbco"
+        lappend deck "echo \"hohga model $name\"" "showmod $device : re xre rbx xrb tnom cbeo cbco"
         foreach part $parts {
             lappend deck "print @$device\[$part\]"
         }
+    }
+    foreach node [dict get $options -nodes] {
+        if {![regexp {^[A-Za-z0-9_][\w.]*$} $node]} {
+            error "not a node: '$node'"
+        }
+        lappend deck "echo \"hohga node $node = \$&v($node)\""
     }
     lappend deck ".endc" ".end"
     set log [hohga::ngspice $folder [join $deck \n]]
 
     set values [dict create]
+    set voltages [dict create]
     set current ""
     foreach line [split $log \n] {
-        if {[regexp {^model (\S+)$} [string trim $line] -> name]} {
+        if {[regexp {^hohga model (\S+)$} [string trim $line] -> name]} {
             set current $name
         } elseif {$current ne "" && [regexp {^\s+(re|xre|rbx|xrb|tnom|cbeo|cbco)\s+(\S+)\s*$} $line -> key value]} {
             dict set values $current $key $value
+        } elseif {[regexp {^hohga node (\S+) = (\S+)$} [string trim $line] -> node value]} {
+            dict set voltages $node $value
         } elseif {[regexp {^@q\.(\S+)\.qnpn13g2\[(\w+)\]\s*=\s*(\S+)} $line -> path part value]} {
             foreach name $names {
                 if {[string equal -nocase $name $path]} {
@@ -137,6 +152,14 @@ proc hohga::oppoint {netlist names args} {
             dict set v cmu [expr {$cbc + $cbcx + $cbep + $cbco}]
         }
         dict set result $name $v
+    }
+    if {[llength [dict get $options -nodes]]} {
+        foreach node [dict get $options -nodes] {
+            if {![dict exists $voltages $node] || ![string is double -strict [dict get $voltages $node]]} {
+                error "the operating point gave no voltage at $node"
+            }
+        }
+        dict set result nodes $voltages
     }
     return $result
 }

@@ -59,8 +59,13 @@ needs and does not contain. `.ci/run` installs the Debian packages and checks fo
     make signoff    # builds every netlist and layout from source, then runs signoff run signoff/hohga.toml
     make test       # the tests of our own benches and scripts (tclsh tests/all.tcl)
 
-`make sizing` runs the first sizing of the core again and rewrites `tcl/size_core.txt`, whose
-values the schematic carries.
+Three more targets remake generated files, which are committed:
+
+    make design     # sizes the core again (bin/hohga design) and rewrites tcl/hohga_core_values.tcl
+    make corners    # the IC1 that gives 5 nH at every corner and crossing, into doc/corners.rst
+    make svg        # redraws doc/hohga_core.svg from the schematic
+
+The schematic and the layout script both read their sizes from `tcl/hohga_core_values.tcl`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
@@ -73,7 +78,7 @@ everything that failed is on the pending list.
 | layout | KLayout scripts, one per cell, and their shared drawing helpers |
 | benches | ngspice decks that sign-off runs |
 | signoff | hohga.toml, the copied limits, pending |
-| tcl | the `hohga` Tcl package (tcl/hohga), the first sizing script and its output |
+| tcl | the `hohga` Tcl package (tcl/hohga) and the core's generated values file |
 | bin | `hohga`, the command line of the package (see below) |
 | tests | tcltest files, tests/cases (our inputs), tests/fixtures (from the thesis), tests/faults (patches), tests/misses (listed misses, run and printed, not failing) |
 | doc | design notes and the design review table |
@@ -89,6 +94,8 @@ SI numbers or carry SPICE suffixes (`5n`, `4.11p`, `2meg`); a file given with `-
     bin/hohga zin      -f network.txt f=500meg      # R, L and Q from the nodal solve (eq. 2.3 and extras)
     bin/hohga oppoint  NETLIST xq1 xq2 hbt=wcs temp=85   # effective hybrid-pi values from an ngspice op
     bin/hohga netres   NETLIST NODE NODE            # wire resistance between two nodes of an extracted netlist
+    bin/hohga design   [cb2="2p 2.5p"] [out=FILE]   # sizes the core against the nodal solve for a flat Re(Z)
+    bin/hohga corners  [netlist=FILE]                # IC1 for 5 nH at every corner and crossing
     bin/hohga                                       # the questions of the thesis program, appendix A
 
 An unrealizable network prints `verdict = not realizable` and its reason, and no element values.
