@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1; source $(abspath tcl/hohga_core_values.tcl)'
 
-.PHONY: all netlists layout signoff test design clean corners
+.PHONY: all netlists layout signoff test design retune clean corners
 
 all: signoff
 
@@ -49,11 +49,21 @@ signoff: netlists layout
 test: netlists
 	tclsh tests/all.tcl
 
+# design picks the capacitors, the network and IC1 on the schematic; once the layout has
+# followed, retune keeps the drawn network and moves IC1 for the wiring capacitance of the
+# extraction, which would otherwise move the floorplan again
 design: netlists
 	tclsh bin/hohga design out=tcl/hohga_core_values.tcl
+
+retune: netlists layout
+	signoff extract signoff/hohga.toml hohga_core
+	tclsh bin/hohga retune wiring=build/extracted/hohga_core.spice fingers="17 18 19 20 21 22" \
+	  out=tcl/hohga_core_values.tcl
 
 clean:
 	rm -rf build
 
-corners: netlists
-	tclsh bin/hohga corners netlist=build/netlist/hohga_core.spice target=5n out=doc/corners.rst run=build/corners
+# on the rc-extracted core, whose wiring moves the IC1 that 5 nH needs by about a sixth
+corners: netlists layout
+	signoff extract signoff/hohga.toml hohga_core
+	tclsh bin/hohga corners netlist=build/extracted/hohga_core.spice target=5n out=doc/corners.rst run=build/corners

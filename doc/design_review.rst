@@ -84,7 +84,10 @@ Findings of the design review
      - medium
      - Layout-only faults for Cf1 and Q2 go to lvs. Design faults are added only once the tool shows
        them outside the trim's reach.
-     - The faults q2_emitter_count_layout and cf1_halved_layout (lvs). The design faults are pending.
+     - The faults q2_emitter_count_layout and cf1_halved_layout (lvs), and the design faults
+       checked first with ``bin/hohga predict`` on extracted copies: cf1_halved breaks the row
+       l_sized at tt (5.571 nH against 5.25), while q2_emitter_count (Nx = 8) stays inside it at
+       5.232 nH and is a listed miss on the pending list, kept at its planted value.
    * - 10
      - A flat design reaches a Q of about 1.2 to 1.4 at 500 MHz within 4 mA, against 4.
      - high

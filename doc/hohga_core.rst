@@ -8,7 +8,9 @@ into P, the circuit gyrates the capacitances at B1 and B2 into an inductance of 
 (C1 C2/Cf + C1 + C2)/(gm1 gm2), with a series loss of about 1/gm2, where C1 and C2 are Cb1 and Cb2
 with the HBTs' own Cpi and Cf is Cf1 in series with Cf2.
 
-This first cell has a fixed IC2. The trim DAC and the PTAT bias of Q1 are not built yet.
+The cell has a fixed IC2 and a fixed IC1. The trim DAC and the bias cell that gives IC1 its
+temperature law are not built yet. The schematic (doc/hohga_core.svg, drawn by ``make svg``) and
+the layout script both take their sizes from ``tcl/hohga_core_values.tcl``, which the tool writes.
 
 Circuit
 -------
@@ -27,25 +29,29 @@ Circuit
    * - Q1
      - npn13G2, Nx = 1
      - C = C1, B = B1, E = B2
-     - emitter follower, IC1 = 0.30 mA
+     - emitter follower, IC1 = 0.42 mA
    * - Cb1, Cb2
-     - cmim 11.49 um and 38.24 um square (0.2 pF, 2.2 pF)
+     - cmim 8.11 um and 40.77 um square (0.10 pF, 2.50 pF)
      - B1 to B2, B2 to VSS
      - the gyrated capacitances
    * - Rf1, Cf1
-     - 29 rsil segments of 0.5 um x 27.85 um (11.6 kohm), cmim 32.72 um square (1.6 pF)
+     - 13 rsil segments of 0.5 um x 26.67 um (4.90 kohm), cmim 33.26 um square (1.66 pF)
      - P to N1
      - feedback section 1
    * - Rf2, Cf2
-     - 34 rsil segments of 0.5 um x 27.24 um (13.3 kohm), cmim 32.73 um square (1.6 pF)
-     - N1 to B1
+     - 37 rsil segments of 0.5 um x 27.97 um (14.6 kohm), cmim 33.27 um square (1.67 pF)
+     - N1 to N2
      - feedback section 2
+   * - Rs
+     - 2 rsil segments of 0.5 um x 13.52 um (400 ohm)
+     - N2 to B1
+     - flattens Re(Z) above 200 MHz
    * - M_ish
-     - sg13_hv_pmos 5.24 um / 1 um
+     - sg13_hv_pmos 6.53 um / 1 um
      - VDD to B1
-     - level shift, Ish = 26 uA
+     - level shift, Ish = 32.7 uA
    * - M_e1
-     - sg13_hv_nmos, 15 fingers of 4 um / 1 um
+     - sg13_hv_nmos, 21 fingers of 4 um / 1 um
      - B2 to VSS
      - Q1's emitter current
    * - M_c2, M_c2c
@@ -53,7 +59,7 @@ Circuit
      - VDD to P
      - the fixed IC2, 2.9 mA
    * - M_feed, Rcl, D1, D2
-     - sg13_hv_pmos 20 fingers of 4 um / 1 um, rppd 0.5 um x 2 um, two npn13G2 Nx = 1 diodes
+     - sg13_hv_pmos 26 fingers of 4 um / 1 um, rppd 0.5 um x 2 um, two npn13G2 Nx = 1 diodes
      - C1
      - the clamp that holds Q1's collector above its base
    * - MREF, MPN, MNREF, MNCAS, MCAS
@@ -65,38 +71,30 @@ The unit of every mirror is one 4 um / 1 um finger at 20 uA, which puts IBIAS 1.
 Every ratio is a count of such fingers, so the ratios do not depend on the width effect of the
 hv devices. M_ish alone is one wider finger, since Ish is set by the feedback network.
 
-The feedback network is DC-coupled. Ish flows from B1 through Rf2 and Rf1 into P, so
-V(P) = VBE1 + VBE2 - Ish (Rf1 + Rf2), and Q2 sinks IC2 = I(M_c2) + Ish because the loop through
-the network, Q1 and Q2 holds P. Ish is set to 0.65 V/(Rf1 + Rf2), which puts V(P) at about 1.0 V.
+The feedback network is DC-coupled. Ish flows from B1 through Rs, Rf2 and Rf1 into P, so
+V(P) = VBE1 + VBE2 - Ish (Rf1 + Rf2 + Rs), and Q2 sinks IC2 = I(M_c2) + Ish because the loop
+through the network, Q1 and Q2 holds P. Ish is 0.65 V/(Rf1 + Rf2 + Rs). An ngspice operating
+point of the schematic at tt gives V(P) = 1.027 V, V(B1) = 1.660 V, V(B2) = 0.822 V and
+V(C1) = 1.693 V, so VBC1 is -33 mV.
 
-The clamp feeds 0.4 mA into C1, of which Q1 takes 0.3 mA and the two diodes the rest. The rppd in
-series with the diodes (about 1.2 kohm) adds about 0.12 V, so that C1 stays above B1 although the
-diodes run at about a third of the current density of Q1 and of each emitter of Q2.
+The feed puts 0.52 mA into C1, of which Q1 takes 0.42 mA and the two diodes 0.10 mA. The rppd in
+series with the diodes adds about 0.12 V, so that C1 stays above B1 although the diodes run at
+a lower current density than Q1.
 
 Sizing
 ------
 
-The network comes from ``tcl/size_core.tcl`` (``make sizing``), whose output is
-``tcl/size_core.txt``. It reads the hybrid-pi values of Q1 and Q2 from an ngspice operating point
-of this cell at tt, folds in re (7.13 ohm x 4/Nx), and asks the closed form of eq. 2.9, 2.10 and
-2.14 to 2.19 for a network, with Rin at the geometric mean of the bounds of eq. 3.4 and 3.8. It
-then corrects the L that it asks of the closed form until the exact eq. 2.3 gives the target L at
-500 MHz. For Cb2 = 2.2 pF the closed form has to be asked for 0.6 nH to give 4.6 nH in the exact
-eq. 2.3, the effect of design review finding 1.
+``bin/hohga design`` sized the core (doc/hohga_tool.rst, Sizing the core). It picked Cb1, Cb2,
+Rs and the network for the flattest Re(Z) from 10 MHz to 1 GHz at 5.0 nH, with every parasitic
+of the schematic that the nodal solve holds and the strap estimates below. Its prediction for
+the schematic at tt matched an ngspice AC run within 0.7% in L and 1.7% in Re(Z) at 500 MHz.
 
-The target is 4.6 nH rather than 5 nH because eq. 2.3 knows nothing of the other elements of the
-real circuit, of which the rsil bodies weigh most. Each segment carries about 0.1 fF per
-micrometre of length to its well, which the kit's model spreads along the string. In ngspice AC
-runs of the schematic at tt (``signoff sim signoff/hohga.toml ac --schematic --corner tt``, and
-the same deck with ideal resistors in place of the strings), eq. 2.3's 4.65 nH and 14.7 ohm at
-500 MHz become 4.86 nH and 15.8 ohm with ideal resistors, from the capacitance at P, rb and Cmu,
-and 5.04 nH and 17.6 ohm with the rsil strings.
-
-Cb2 was chosen as large as the exact model allows. A larger Cb2 makes the feedback resistors
-smaller (Rf1 = Rpi1 C1/Cf1), so there is less rsil body capacitance and the band is flatter:
-with Cb2 = 1.8 pF the schematic gave L from 3.95 to 5.04 nH between 100 MHz and 1 GHz, and with
-2.2 pF it gives 4.50 to 5.17 nH. Above about 2.4 pF the exact L cannot reach the target, because
-(C1 + C2)/(gm1 gm2) alone exceeds it.
+The first layout of those values extracted 5.355 nH at 500 MHz at tt, 7% over the target,
+because the wires add about 150 fF at P and a few femtofarads between the gyrator's nodes, which
+the schematic does not hold. ``bin/hohga retune`` then kept the drawn network, read the wire
+capacitance of that extraction into the nodal solve and moved M_e1 from 18 to 21 fingers, for
+a nodal L of 4.94 nH. The sign-off run of the retuned core extracts 4.898 nH, which the row
+l_sized (4.75 to 5.25 nH at tt) holds.
 
 Figures after extraction
 ------------------------

@@ -411,8 +411,10 @@ hbar("Metal3", rcl_low.center().x, c1_x, rcl_tap_y, 0.6)
 cb1_plate, cb1_mim, cb1_top = cap("XCb1", 0, snap(max(d1_outer.top, q1_outer.top) + 0.2 - cb1_side))
 cb2_side = devices["XCb2"].um("w") + 1.2
 cb2_plate, cb2_mim, cb2_top = cap("XCb2", snap(well_right - cb2_side), snap(active(e1).top - cb2_side))
+# a drop that lands over the end of a P strap would break the Metal3 space to it, so it is left out
 for x in vss_drops:
-    if x > cb2_plate.left + 0.5:
+    clear = all(abs(x - strap) > strap_width / 2 + 0.35 + 0.21 for strap in p_straps)
+    if x > cb2_plate.left + 0.5 and clear:
         stack("Metal2", "Metal5", x, n_tie.center().y, 0.7, n_tie.height())
 
 # The loop of Cb2, Q2's base and Q2's emitter is the gyrated capacitance, and every ohm in series
@@ -506,7 +508,12 @@ rf2_heads = string(sheet, [(one.um("w"), one.um("l")) for one in rf2], rf2_x, st
 b1_head, rf2_n1 = ends(rf2_heads)
 rs_joint = rf2_heads[len(rs)][0]
 rf1_x = snap(cf1_plate.left + 0.6)
-rf1_n1, p_head = ends(string(sheet, [(one.um("w"), one.um("l")) for one in rf1], rf1_x, string_y, RSIL_PITCH))
+rf1_heads = string(sheet, [(one.um("w"), one.um("l")) for one in rf1], rf1_x, string_y, RSIL_PITCH)
+rf1_n1, p_head = ends(rf1_heads)
+rf1_extent = pya.DBox()
+for segment in rf1_heads:
+    for head in segment:
+        rf1_extent += head
 
 # The well spans the whole N1 plate of Cf2, so that it faces B2 rather than the substrate, but only
 # the string under the P plate of Cf1, which would otherwise gain capacitance to B2.
@@ -514,7 +521,7 @@ trans_top = max(sheet.boxes(inst, "TRANS")[0].top for inst in (d1, d2, q1, q2))
 well_bottom = snap(trans_top + TRANS_TO_WELL + 0.05)
 well_split = snap(rf1_x - 1.0)
 well = pya.Region()
-for part in (box(-1.0, well_bottom, well_split, cf2_plate.top), box(well_split, string_y - 1.2, p_head.right + 0.8, p_head.top + 0.9)):
+for part in (box(-1.0, well_bottom, well_split, cf2_plate.top), box(well_split, string_y - 1.2, rf1_extent.right + 0.8, rf1_extent.top + 0.9)):
     well.insert(part.to_itype(sheet.layout.dbu))
 well.merge()
 sheet.top.shapes(sheet.layer("NWell")).insert(well)
@@ -542,11 +549,19 @@ n1_drop_x = snap(cf1_mim.left + 1.8)
 rect("TopMetal1", n1_pad.left, n1_pad.bottom, n1_drop_x + 0.82, n1_pad.top)
 vbar("TopMetal1", n1_drop_x, n1_pad.center().y, cf1_top.bottom + 1.0, 1.64)
 
-# P: Rf1 end into the Cf1 plate, and a wide Metal4 column from the P band up under the plate
-stack("Metal1", "Metal5", p_head.center().x, snap(p_head.center().y), 0.46, 0.7)
+# P: Rf1 end into the Cf1 plate, and a wide Metal4 column from the P band up under the plate.
+# Both strings are centred on the Cf2 plate, so a Cf1 plate lower than that leaves the top head of
+# Rf1 above it, and a Metal5 strap brings the head back onto the plate.
+p_pad = stack("Metal1", "Metal5", p_head.center().x, snap(p_head.center().y), 0.46, 0.7)
+if p_pad.top > cf1_plate.top:
+    rect("Metal5", p_pad.left, cf1_plate.top - 1.0, p_pad.right, p_pad.top)
+# A narrow Cf1 plate ends left of the array's edge, so the column moves under it and a Metal4 foot
+# over the P band joins it back to the riser from the P bus.
 vbar("Metal4", p_column_x, p_bus_y, p_band.bottom, 1.0)
-p_column = rect("Metal4", p_column_x - 2.0, p_band.bottom, p_column_x + 0.5, cf1_plate.bottom + 2.7)
-field("P column", "Metal3", "Metal4", box(p_column.left, p_band.bottom, p_column.right, p_band.top))
+p_column_right = min(p_column_x + 0.5, snap(cf1_plate.right - 0.6))
+p_foot = rect("Metal4", p_column_right - 2.5, p_band.bottom, p_column_x + 0.5, p_band.top)
+p_column = rect("Metal4", p_column_right - 2.5, p_band.bottom, p_column_right, cf1_plate.bottom + 2.7)
+field("P column", "Metal3", "Metal4", p_foot)
 field("P column to the Cf1 plate", "Metal4", "Metal5", box(p_column.left, cf1_plate.bottom + 0.2, p_column.right, p_column.top))
 
 # N2: the Rs/Rf2 joint out past the left edge of the Cf2 plate on Metal2, and up to its top plate.

@@ -165,6 +165,44 @@ test design-exact-network-out-of-reach {Cb2 so large that the node capacitances 
     dict get [hohga::exact_network [synthetic_bias] 0.2e-12 8e-12 0 0.5 5e-9 5e8 $sizing $no_straps] rejected
 } -match glob -result {the nodal L is * already*}
 
+test design-wiring {wire capacitors summed per pair of gyrator nodes; rsil joints and ground-to-ground left out} -body {
+    lmap element [lsort [hohga::wiring_caps [file join $root tests cases design_wiring.spice]]] {
+        lassign $element kind a b value
+        list $kind $a $b [format %.3g $value]
+    }
+} -result {{C 0 P 1.5e-14} {C B1 B2 3e-15} {C N1 S 4e-15}}
+
+test design-wiring-garbled {a wire capacitor without a number fails} -body {
+    hohga::wiring_caps [file join $root tests cases design_wiring_garbled.spice]
+} -returnCodes error -match glob -result {a capacitor of * has no value*}
+
+test design-wiring-empty {a netlist without capacitors fails} -body {
+    hohga::wiring_caps [file join $root tests cases oppoint_single.sp]
+} -returnCodes error -match glob -result {* has no capacitors}
+
+test design-wiring-missing {a netlist that does not exist fails} -body {
+    hohga::wiring_caps [file join $root tests cases no_such.spice]
+} -returnCodes error -match glob -result {cannot read the extracted netlist *}
+
+test design-nearest {the L nearest the target wins in both orders, the fewer fingers on a tie} -body {
+    # figures in nH that binary floating point holds exactly, so that the tie is a tie
+    set near [dict create fingers 20 l 5.25]
+    set far [dict create fingers 19 l 5.5]
+    set twin [dict create fingers 22 l 4.75]
+    list [dict get [hohga::pick_nearest [list $near $far] 5.0] fingers] \
+        [dict get [hohga::pick_nearest [list $far $near] 5.0] fingers] \
+        [dict get [hohga::pick_nearest [list $twin $near] 5.0] fingers] \
+        [dict get [hohga::pick_nearest [list $near $twin] 5.0] fingers]
+} -result {20 20 20 20}
+
+test design-read-values {the values file of the core, and one without a key or with a garbled value} -body {
+    set values [hohga::read_values [file join $root tcl hohga_core_values.tcl]]
+    list [dict get $values rs_count] [catch {hohga::read_values [file join $root tests cases design_values_missing.tcl]} message] \
+        [string match "*has no cf2_w" $message] \
+        [catch {hohga::read_values [file join $root tests cases design_values_garbled.tcl]} message] \
+        [string match "*cb2_w is not a number*" $message]
+} -result {2 1 1 1 1}
+
 test design-garbled {a garbled finger count fails} -body {
     hohga::design -netlist [file join $root tests cases oppoint_single.sp] -fingers abc
 } -returnCodes error -match glob -result *

@@ -20,7 +20,8 @@ namespace eval hohga {
         -netlist build/netlist/hohga_core.spice -target 5n -f 500meg \
         -fingers {12 15 18 21 24} -cb1 {0.1p 0.2p 0.3p} -cb2 {1.5p 2p 2.5p 3p} -rs {0 200 300 400 500 600} \
         -rin {0.25 0.5 0.75} -width 0.5u -segment 28u -run build/design \
-        -re1 0.56 -rb1 0.09 -re2 0.19 -rb2 0.28 -rcb1 0.5 -rcb2 0.29 -lband 0.15 -pitch 0.68u -margin 4u]
+        -re1 0.56 -rb1 0.09 -re2 0.19 -rb2 0.28 -rcb1 0.5 -rcb2 0.29 -lband 0.15 -pitch 0.68u -margin 4u \
+        -wiring ""]
 }
 
 # One rsil segment: {R body-C}, l and w in m
@@ -181,6 +182,53 @@ proc hohga::hbt_fit {op nx vbe vce vse folder f} {
     dict create cpi [expr {[lindex $ypi 1]/$w}] cmu $cmu ccs [expr {$y22i/$w - $cmu}]
 }
 
+# Wiring capacitance between the gyrator's nodes, and from them to everything else (an AC
+# ground here), summed from the wire capacitors of an extracted netlist: a list of {C a b value}
+# for hohga::zin. Capacitance to the inner joints of the rsil strings is left out.
+proc hohga::wiring_caps {path} {
+    if {[catch {open $path} stream]} {
+        error "cannot read the extracted netlist $path"
+    }
+    set text [read $stream]
+    close $stream
+    set names {p P n1 N1 n2 S b1 B1 b2 B2 c1 C1}
+    set sums [dict create]
+    set count 0
+    foreach line [split $text \n] {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value]} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "a capacitor of $path has no value: '$line'"
+        }
+        incr count
+        set ends {}
+        foreach net [list $a $b] {
+            set base [string tolower [regsub {__.*$} $net ""]]
+            if {[regexp {^net_} $base]} {
+                set ends {}
+                break
+            }
+            lappend ends [expr {[dict exists $names $base] ? [dict get $names $base] : "0"}]
+        }
+        if {[llength $ends] != 2 || [lindex $ends 0] eq [lindex $ends 1]} {
+            continue
+        }
+        set key [lsort $ends]
+        dict set sums $key [expr {([dict exists $sums $key] ? [dict get $sums $key] : 0.0) + $value}]
+    }
+    if {$count == 0} {
+        error "$path has no capacitors"
+    }
+    set result {}
+    dict for {key value} $sums {
+        if {$value > 0} {
+            lappend result [list C {*}$key $value]
+        }
+    }
+    return $result
+}
+
 # Q1, Q2 and the node voltages of the cell with M_e1 at the given fingers
 proc hohga::design_bias {text fingers folder f} {
     variable finger
@@ -243,6 +291,9 @@ proc hohga::design_params {bias cb1 cb2 network extras} {
         if {[dict exists $extras $key] && [dict get $extras $key] > 0} {
             lappend extra [list R $node 0 [expr {1.0/[dict get $extras $key]}]]
         }
+    }
+    if {[dict exists $extras wiring]} {
+        lappend extra {*}[dict get $extras wiring]
     }
     if {[dict exists $extras gc1]} {
         lappend extra [list R C1 0 [expr {1.0/[dict get $extras gc1]}]] [list C C1 0 [dict get $extras cc1]]
@@ -434,6 +485,9 @@ proc hohga::design {args} {
         }
         dict set extras $key $value
     }
+    if {[dict get $options -wiring] ne ""} {
+        dict set extras wiring [hohga::wiring_caps [dict get $options -wiring]]
+    }
     set folder [dict get $options -run]
     file mkdir $folder
 
@@ -476,9 +530,14 @@ proc hohga::design {args} {
                             }
                             dict set network side_$key $side
                         }
+                        # the layout draws Rs at the head of the Rf2 string, under Cf2
                         foreach key {rf1 rf2} cap {cf1 cf2} {
-                            if {$reason eq "" && [dict get $network count_$key]*$pitch + $margin > [dict get $network side_$cap]} {
-                                set reason "$key: [dict get $network count_$key] segments do not fit under $cap"
+                            set count [dict get $network count_$key]
+                            if {$key eq "rf2"} {
+                                incr count [dict get $network count_rs]
+                            }
+                            if {$reason eq "" && $count*$pitch + $margin > [dict get $network side_$cap]} {
+                                set reason "$key: $count segments do not fit under $cap"
                             }
                         }
                         set rsum [expr {[dict get $network rf1] + [dict get $network rf2] + $rs}]
@@ -512,6 +571,7 @@ proc hohga::design {args} {
     foreach key {re1 rb1 re2 rb2 rcb1 rcb2} {
         dict set bare $key 0.0
     }
+    dict unset bare wiring
     set bias [hohga::design_bias $text [dict get $best fingers] [file join $folder fingers_[dict get $best fingers]] $f]
     set lrq [hohga::lrq [hohga::design_params $bias [dict get $best cb1] [dict get $best cb2] $best $bare] $f]
     dict set best schematic_l [dict get $lrq l]
@@ -550,4 +610,132 @@ proc hohga::values_text {best command commit} {
         apply $add predicted_${key}_500m [format %.5g [dict get $best schematic_$key]]
     }
     join $lines \n
+}
+
+# The sizes of a values file as a dict of key -> number
+proc hohga::read_values {path} {
+    if {[catch {open $path} stream]} {
+        error "cannot read the values file $path"
+    }
+    set values [dict create]
+    foreach line [split [read $stream] \n] {
+        if {[regexp {^set hohga_core\((\w+)\) (\S+)$} $line -> key value]} {
+            if {![string is double -strict $value]} {
+                close $stream
+                error "$path: $key is not a number: '$value'"
+            }
+            dict set values $key $value
+        }
+    }
+    close $stream
+    foreach key {cb1_w cb2_w cf1_w cf2_w rf1_count rf1_w rf1_l rf2_count rf2_w rf2_l rs_count rs_w rs_l mish_w} {
+        if {![dict exists $values $key]} {
+            error "$path has no $key"
+        }
+    }
+    return $values
+}
+
+# The row whose l lies nearest the target, the fewer fingers on a tie
+proc hohga::pick_nearest {rows target} {
+    if {![llength $rows]} {
+        error "no finger count to pick from"
+    }
+    set best [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        set a [expr {abs([dict get $row l] - $target)}]
+        set b [expr {abs([dict get $best l] - $target)}]
+        if {$a < $b || ($a == $b && [dict get $row fingers] < [dict get $best fingers])} {
+            set best $row
+        }
+    }
+    return $best
+}
+
+# Keeps the capacitors, the network and Rs of a values file, and picks the M_e1 fingers whose
+# nodal L at f lies nearest the target (the lower count on a tie). This follows the extraction
+# after a layout has settled, where a new network would move the floorplan again.
+proc hohga::retune {args} {
+    variable design_defaults
+    variable cmim_kit
+    variable finger
+    set options [dict merge $design_defaults [dict create -values tcl/hohga_core_values.tcl]]
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            error "unknown option $key"
+        }
+        dict set options $key $value
+    }
+    set values [hohga::read_values [dict get $options -values]]
+    set netlist [dict get $options -netlist]
+    if {[catch {open $netlist} stream]} {
+        error "cannot read the netlist $netlist"
+    }
+    set text [read $stream]
+    close $stream
+    set target [hohga::number [dict get $options -target]]
+    set f [hohga::number [dict get $options -f]]
+    set extras [dict create]
+    foreach key {re1 rb1 re2 rb2 rcb1 rcb2} {
+        dict set extras $key [hohga::number [dict get $options -$key]]
+    }
+    if {[dict get $options -wiring] ne ""} {
+        dict set extras wiring [hohga::wiring_caps [dict get $options -wiring]]
+    }
+
+    # the network as drawn
+    set network [dict create]
+    foreach key {rf1 rf2 rs} {
+        set count [dict get $values ${key}_count]
+        lassign [hohga::rsil_segment [dict get $values ${key}_l] [dict get $values ${key}_w]] r c
+        dict set network $key [expr {$count*$r}]
+        dict set network body_$key [expr {$count*$c}]
+        dict set network count_$key $count
+        dict set network l_$key [dict get $values ${key}_l]
+    }
+    foreach key {cb1 cb2 cf1 cf2} {
+        set side [dict get $values ${key}_w]
+        dict set network side_$key $side
+        dict set network $key [expr {[dict get $cmim_kit area]*$side*$side + [dict get $cmim_kit edge]*4*$side}]
+    }
+    dict set network ish [expr {[dict get $values mish_w]/[dict get $finger width]*[dict get $finger current]}]
+
+    set folder [dict get $options -run]
+    file mkdir $folder
+    set fingers [dict get $options -fingers]
+    set bias0 [hohga::design_bias $text [lindex $fingers 0] [file join $folder bias0] $f]
+    set voltages {}
+    foreach {node key} {P p B1 xdut.b1 B2 xdut.b2 C1 xdut.c1} {
+        lappend voltages $node [dict get $bias0 nodes $key]
+    }
+    set admittances [hohga::node_admittances $text $voltages [file join $folder nodes] $f]
+    foreach {node g c} {P gp cgp B1 gb1 cgb1 B2 gb2 cgb2 C1 gc1 cc1} {
+        lassign [dict get $admittances $node] conductance capacitance
+        dict set extras $g $conductance
+        dict set extras $c $capacitance
+    }
+
+    set rows {}
+    foreach count $fingers {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "M_e1 fingers must be a whole number above zero, not '$count'"
+        }
+        set bias [hohga::design_bias $text $count [file join $folder fingers_$count] $f]
+        set params [hohga::design_params $bias [dict get $network cb1] [dict get $network cb2] $network $extras]
+        set lrq [hohga::lrq $params $f]
+        set row [dict merge $network [dict create fingers $count ic1 [dict get $bias xdut.xq1 ic] \
+            l [dict get $lrq l] r [dict get $lrq r] q [dict get $lrq q] bias $bias]]
+        lappend rows $row
+    }
+    set best [hohga::pick_nearest $rows $target]
+
+    set bare $extras
+    foreach key {re1 rb1 re2 rb2 rcb1 rcb2} {
+        dict set bare $key 0.0
+    }
+    dict unset bare wiring
+    set lrq [hohga::lrq [hohga::design_params [dict get $best bias] [dict get $network cb1] [dict get $network cb2] $network $bare] $f]
+    dict set best schematic_l [dict get $lrq l]
+    dict set best schematic_r [dict get $lrq r]
+    dict create best $best rows $rows
 }

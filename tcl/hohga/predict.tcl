@@ -103,7 +103,8 @@ proc hohga::q_eq34 {gm2 rpi1 c1 l f} {
     list $rin [expr {2*acos(-1)*$f*$l/$rin}]
 }
 
-# Cb1 and Cb2 of a netlist, from their drawn sides
+# Cb1 and Cb2 of a netlist, from their drawn sides: the cmim from B1 to B2 and the one from B2
+# to VSS, found by their nets, since an extracted netlist numbers its instances
 proc hohga::netlist_caps {netlist} {
     variable cmim_kit
     if {[catch {open $netlist} stream]} {
@@ -112,13 +113,27 @@ proc hohga::netlist_caps {netlist} {
     set text [read $stream]
     close $stream
     set caps [dict create]
-    foreach name {Cb1 Cb2} {
-        if {![regexp -nocase -line "^X$name\\s.*\\sw=(\\S+)\\s+l=(\\S+)" $text -> w l]} {
-            error "the netlist has no $name"
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^X\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s} $line -> a b]} {
+            continue
         }
+        if {![regexp -nocase {\sw=(\S+)} $line -> w] || ![regexp -nocase {\sl=(\S+)} $line -> l]} {
+            error "a cmim of $netlist has no w or l: '$line'"
+        }
+        set ends [lsort [lmap net [list $a $b] {string tolower [regsub {__.*$} $net ""]}]]
+        set named {{b1 b2} Cb1 {b2 vss} Cb2}
+        if {![dict exists $named $ends]} {
+            continue
+        }
+        set name [dict get $named $ends]
         set w [hohga::number [string map {u e-6} $w]]
         set l [hohga::number [string map {u e-6} $l]]
         dict set caps $name [expr {[dict get $cmim_kit area]*$w*$l + [dict get $cmim_kit edge]*2*($w + $l)}]
+    }
+    foreach name {Cb1 Cb2} {
+        if {![dict exists $caps $name]} {
+            error "the netlist has no $name"
+        }
     }
     return $caps
 }

@@ -62,6 +62,7 @@ needs and does not contain. `.ci/run` installs the Debian packages and checks fo
 Three more targets remake generated files, which are committed:
 
     make design     # sizes the core again (bin/hohga design) and rewrites tcl/hohga_core_values.tcl
+    make retune     # keeps the drawn network and sets IC1 for the extracted wiring (bin/hohga retune)
     make corners    # the IC1 that gives 5 nH at every corner and crossing, into doc/corners.rst
     make svg        # redraws doc/hohga_core.svg from the schematic
 
