@@ -3,9 +3,9 @@ Corners of hohga_core
 
 This page is generated. The command
 
-    bin/hohga corners netlist=build/netlist/hohga_core.spice target=5n out=doc/corners.rst run=build/corners
+    bin/hohga corners netlist=build/extracted/hohga_core.spice target=5n out=doc/corners.rst run=build/corners
 
-wrote it at commit a0d0adc with uncommitted changes, on the netlist ``build/netlist/hohga_core.spice``.
+wrote it at commit 91e3ec3 with uncommitted changes, on the netlist ``build/extracted/hohga_core.spice``.
 
 At each point the search sets Q1's emitter current so that L at 500 MHz is 5.00 nH, with
 IC2 as drawn. It runs on a copy of the netlist in which an ideal source draws the extra current
@@ -43,14 +43,14 @@ the reverse at both temperature extremes and both supply extremes.
      - typ
      - 3.3
      - 27
-     - 0.356
-     - 4.61 to 5.34
-     - 13.8
-     - 28.2
-     - 1.12
-     - 8.9
+     - 0.409
+     - 4.56 to 5.71
+     - 11.1
+     - 6.91
+     - 1.18
+     - 9.7
      - 76.1
-     - 675
+     - 738
      - ok
    * - slow_cold
      - ss
@@ -59,14 +59,14 @@ the reverse at both temperature extremes and both supply extremes.
      - wcs
      - 3.0
      - -40
-     - 0.312
-     - 4.54 to 5.37
-     - 12.6
-     - 31.5
-     - 1.22
-     - 8.8
+     - 0.361
+     - 4.49 to 5.74
+     - 10.6
+     - 6.95
+     - 1.29
+     - 9.6
      - 83.3
-     - 734
+     - 797
      - ok
    * - slow_hot
      - ss
@@ -75,15 +75,15 @@ the reverse at both temperature extremes and both supply extremes.
      - wcs
      - 3.0
      - 85
-     - 0.868
-     - 4.53 to 5.68
-     - 7.35
-     - 9.32
-     - 1.02
-     - 12.4
-     - 63.6
-     - 788
-     - ok
+     - 1.120
+     - 4.39 to 6.09
+     - -16.5
+     - -46.2
+     - 1.07
+     - 13.9
+     - 63.5
+     - 884
+     - l_max, rin_min, rin_wide
    * - fast_cold
      - ff
      - bcs
@@ -91,14 +91,14 @@ the reverse at both temperature extremes and both supply extremes.
      - bcs
      - 3.6
      - -40
-     - 0.152
-     - 4.64 to 5.01
-     - 10.9
-     - 36.7
-     - 1.26
-     - 6.1
-     - 97.1
-     - 589
+     - 0.168
+     - 4.64 to 5.35
+     - 11.1
+     - 8.06
+     - 1.32
+     - 6.6
+     - 97.2
+     - 638
      - ok
    * - fast_hot
      - ff
@@ -107,14 +107,14 @@ the reverse at both temperature extremes and both supply extremes.
      - bcs
      - 3.0
      - 85
-     - 0.381
-     - 4.68 to 5.27
-     - 14.9
-     - 29
-     - 1.03
-     - 8.7
+     - 0.435
+     - 4.63 to 5.63
+     - 13.5
+     - 6.97
+     - 1.06
+     - 9.6
      - 69.9
-     - 610
+     - 672
      - ok
    * - tt_cold
      - tt
@@ -123,14 +123,14 @@ the reverse at both temperature extremes and both supply extremes.
      - typ
      - 3.3
      - -40
-     - 0.212
-     - 4.59 to 5.20
-     - 11.8
-     - 35.2
-     - 1.24
-     - 7.4
+     - 0.237
+     - 4.56 to 5.55
+     - 12
+     - 7.43
+     - 1.31
+     - 8.0
      - 89.7
-     - 660
+     - 714
      - ok
    * - tt_hot
      - tt
@@ -139,14 +139,14 @@ the reverse at both temperature extremes and both supply extremes.
      - typ
      - 3.3
      - 85
-     - 0.541
-     - 4.63 to 5.47
-     - 13.9
-     - 19.9
-     - 1.03
-     - 10.4
+     - 0.639
+     - 4.56 to 5.85
+     - 4.5
+     - 4.88
+     - 1.07
+     - 11.5
      - 66.7
-     - 691
+     - 764
      - ok
    * - hbt_slow_cold_3v0
      - ss
@@ -155,14 +155,14 @@ the reverse at both temperature extremes and both supply extremes.
      - bcs
      - 3.0
      - -40
-     - 0.227
-     - 4.59 to 5.11
-     - 12.8
-     - 33.4
-     - 1.12
-     - 7.2
+     - 0.258
+     - 4.60 to 5.46
+     - 13
+     - 7.45
+     - 1.16
+     - 7.9
      - 83.2
-     - 602
+     - 655
      - ok
    * - hbt_slow_cold_3v6
      - ss
@@ -171,14 +171,14 @@ the reverse at both temperature extremes and both supply extremes.
      - bcs
      - 3.6
      - -40
-     - 0.226
-     - 4.60 to 5.11
-     - 12.7
-     - 33.9
-     - 1.12
-     - 7.2
+     - 0.257
+     - 4.61 to 5.46
+     - 13
+     - 7.51
+     - 1.17
+     - 7.9
      - 83.3
-     - 603
+     - 654
      - ok
    * - hbt_slow_hot_3v0
      - ss
@@ -187,14 +187,14 @@ the reverse at both temperature extremes and both supply extremes.
      - bcs
      - 3.0
      - 85
-     - 0.573
-     - 4.60 to 5.34
-     - 16.8
-     - 29.9
-     - 0.92
-     - 10.0
+     - 0.696
+     - 4.54 to 5.72
+     - 14.8
+     - 6.66
+     - 0.95
+     - 11.1
      - 63.5
-     - 633
+     - 704
      - ok
    * - hbt_slow_hot_3v6
      - ss
@@ -203,14 +203,14 @@ the reverse at both temperature extremes and both supply extremes.
      - bcs
      - 3.6
      - 85
-     - 0.572
-     - 4.61 to 5.34
-     - 16.8
-     - 29.3
-     - 0.93
-     - 10.0
+     - 0.693
+     - 4.55 to 5.72
+     - 14.5
+     - 6.69
+     - 0.96
+     - 11.1
      - 63.6
-     - 633
+     - 704
      - ok
    * - hbt_fast_cold_3v0
      - ff
@@ -219,14 +219,14 @@ the reverse at both temperature extremes and both supply extremes.
      - wcs
      - 3.0
      - -40
-     - 0.195
-     - 4.59 to 5.28
-     - 10.8
-     - 32.3
-     - 1.38
-     - 7.4
+     - 0.216
+     - 4.54 to 5.64
+     - 10.2
+     - 7.38
+     - 1.47
+     - 8.0
      - 97.1
-     - 717
+     - 775
      - ok
    * - hbt_fast_cold_3v6
      - ff
@@ -235,14 +235,14 @@ the reverse at both temperature extremes and both supply extremes.
      - wcs
      - 3.6
      - -40
-     - 0.195
-     - 4.60 to 5.28
-     - 10.8
-     - 31.8
-     - 1.38
-     - 7.4
+     - 0.215
+     - 4.55 to 5.63
+     - 10.1
+     - 7.43
+     - 1.48
+     - 8.0
      - 97.3
-     - 717
+     - 774
      - ok
    * - hbt_fast_hot_3v0
      - ff
@@ -251,15 +251,15 @@ the reverse at both temperature extremes and both supply extremes.
      - wcs
      - 3.0
      - 85
-     - 0.507
-     - 4.65 to 5.59
-     - 7.31
-     - 9.49
-     - 1.14
-     - 10.7
+     - 0.587
+     - 4.56 to 5.98
+     - -15
+     - -25
+     - 1.21
+     - 11.8
      - 70.1
-     - 750
-     - ok
+     - 828
+     - rin_min, rin_wide
    * - hbt_fast_hot_3v6
      - ff
      - bcs
@@ -267,15 +267,15 @@ the reverse at both temperature extremes and both supply extremes.
      - wcs
      - 3.6
      - 85
-     - 0.505
-     - 4.66 to 5.59
-     - 6.9
-     - 8.83
-     - 1.15
-     - 10.7
+     - 0.584
+     - 4.57 to 5.97
+     - -15.7
+     - -26.3
+     - 1.21
+     - 11.8
      - 70.2
-     - 750
-     - ok
+     - 827
+     - rin_min, rin_wide
 
 Spans
 -----
@@ -290,19 +290,19 @@ Spans
      - at
      - greatest over least
    * - IC1
-     - 0.1524 mA
+     - 0.168 mA
      - fast_cold
-     - 0.8676 mA
+     - 1.12 mA
      - slow_hot
-     - 5.69
+     - 6.67
    * - gm1 gm2
-     - 589.3 mS^2
+     - 637.6 mS^2
      - fast_cold
-     - 787.9 mS^2
+     - 884.1 mS^2
      - slow_hot
-     - 1.34
+     - 1.39
 
-Over tt, tt_cold and tt_hot, IC1 goes as T^n with n = 2.178, fitted by least squares of ln IC1 on ln T with T in kelvin.
+Over tt, tt_cold and tt_hot, IC1 goes as T^n with n = 2.299, fitted by least squares of ln IC1 on ln T with T in kelvin.
 
 Misses
 ------
@@ -311,4 +311,10 @@ A point misses a row when its L band leaves 4.0 to 6.0 nH (rows l_min and l_max)
 when Re(Z) from 100 kHz to 2 GHz falls to 0.01 ohm or below (row rin_min), or when
 Re(Z) from 2 to 20 GHz falls to 0.01 ohm or below (row rin_wide).
 
-Every point reaches the target and meets these rows.
+* slow_hot misses l_max. L rises to 6.088 nH, above the 6.0 nH of row l_max.
+* slow_hot misses rin_min. Re(Z) from 100 kHz to 2 GHz falls to -16.55 ohm, not above the 0.01 ohm of row rin_min.
+* slow_hot misses rin_wide. Re(Z) from 2 to 20 GHz falls to -46.17 ohm, not above the 0.01 ohm of row rin_wide.
+* hbt_fast_hot_3v0 misses rin_min. Re(Z) from 100 kHz to 2 GHz falls to -15.02 ohm, not above the 0.01 ohm of row rin_min.
+* hbt_fast_hot_3v0 misses rin_wide. Re(Z) from 2 to 20 GHz falls to -25.01 ohm, not above the 0.01 ohm of row rin_wide.
+* hbt_fast_hot_3v6 misses rin_min. Re(Z) from 100 kHz to 2 GHz falls to -15.7 ohm, not above the 0.01 ohm of row rin_min.
+* hbt_fast_hot_3v6 misses rin_wide. Re(Z) from 2 to 20 GHz falls to -26.34 ohm, not above the 0.01 ohm of row rin_wide.

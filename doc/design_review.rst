@@ -123,9 +123,11 @@ Findings of the design review
      - IC1's magnitude from IBIAS and ratios of like devices, its law fitted to the corner table,
        and the table run over the five corners and the crossings of a slow HBT with fast resistors
        and capacitors and the reverse before the arrays are sized. The bias cell is not built yet.
-     - The corner table (doc/corners.rst), which gives the IC1 span, the gm1 gm2 span and the
-       exponent of IC1 against absolute temperature over the tt points. The bias cell and its rows
-       come with the bias issue (pending).
+     - The corner table (doc/corners.rst, ``make corners`` on the rc-extracted core of commit
+       91e3ec3): IC1 spans 6.67:1 (0.168 mA at fast_cold to 1.12 mA at slow_hot), gm1 gm2 spans
+       1.39:1, and IC1 goes as T^2.30 over the tt points. At slow_hot and at the hot crossings of a
+       fast HBT with slow resistors and capacitors, the IC1 for 5 nH drives Re(Z) below zero near
+       2 to 2.5 GHz, a listed miss. The bias cell and its rows come with the bias issue (pending).
    * - 16
      - Resistance R between B2 and Cb2 adds about omega^2 L R Cb2 to Re(Z). With the first core's
        35 ohm, 2.2 pF and 5 nH that is 3.6 ohm at 500 MHz, and a flat negative conductance then has

@@ -99,7 +99,55 @@ l_sized (4.75 to 5.25 nH at tt) holds.
 Figures after extraction
 ------------------------
 
-Sign-off extracts the core with wire resistance (``parasitics = "rc"``). The table gives the
+Sign-off extracts the core with wire resistance (``parasitics = "rc"``). The sized core, run by
+``signoff run signoff/hohga.toml`` on the tree of commit 91e3ec3 at its drawn currents:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - L band, nH
+     - L at 500 MHz, nH
+     - Q at 500 MHz
+     - Re(Z) min to 2 GHz, ohm
+     - Re(Z) min 2 to 20 GHz, ohm
+   * - tt
+     - 4.46 to 5.59
+     - 4.90
+     - 1.155
+     - 10.73
+     - 6.91
+   * - slow_cold
+     - 4.11 to 5.30
+     - 4.62
+     - 1.207
+     - 9.51
+     - 6.95
+   * - slow_hot
+     - 7.29 to 9.96
+     - 7.93
+     - 1.628
+     - 9.17
+     - 6.21
+   * - fast_cold
+     - 2.16 to 2.87
+     - 2.66
+     - 0.787
+     - 9.87
+     - 8.01
+   * - fast_hot
+     - 4.74 to 5.75
+     - 5.10
+     - 1.084
+     - 13.77
+     - 6.97
+
+L now rises from 100 MHz to 1 GHz by about a quarter, more than the design's nodal 4.90 to
+5.48 nH, because of the wiring capacitance at P. The row l_sized holds L at 500 MHz at tt within 5% of
+5.0 nH; the L band rows fail away from tt because the currents are fixed, and wait for the trim
+and the bias cell. The Cb2 loop of the same run is 0.922 ohm.
+
+The redrawn first core, before the sizing, gave the following. The table gives the
 redrawn core with capacitance only and with wire resistance, side by side. The rc figures are from
 ``signoff run signoff/hohga.toml`` on commit e26ca2c (signoff 1.6c, 876 fF and 1760 resistors of
 wiring), the c figures from the same run with ``parasitics = "c"`` in a copy of the configuration
@@ -260,10 +308,14 @@ Layout
 ------
 
 ``layout/hohga_core.py`` draws the cell from SG13_dev PCells and reads every device size from the
-netlist that xschem writes, so the layout follows the schematic. The bounding box is 70.0 um by
-82.75 um (5792 um2). The PMOS mirrors sit in one VDD well at the bottom with Cb2 above them, the
-NMOS row and the HBTs in the middle, and Cf2 and Cf1 at the top, each over its own rsil string.
-Both strings lie in one NWell tied to B2, so their body capacitance goes to B2. Every finger of
+netlist that xschem writes, so the layout follows the schematic, and it stops when the netlist
+does not carry the sizes of the values file. The bounding box is 71.0 um by 85.1 um (6044 um2).
+The PMOS mirrors sit in one VDD well at the bottom with Cb2 above them, the NMOS row and the HBTs
+in the middle, and Cf2 and Cf1 at the top, each over its own rsil string. Rs leads the Rf2
+string from its B1 end, so the joint of the two is N2, which leaves on Metal2 past the left edge
+of Cf2's plate and rises there to Cf2's top plate. Both strings lie in one NWell tied to B2, so
+their body capacitance goes to B2. The P column under Cf1 and the stack at Rf1's P end follow
+the plate, so that any Cf1 the tool picks is drawn (the design fault cf1_halved relies on it). Every finger of
 the large mirrors is a 4 um / 1 um unit, drawn as several PCell instances that LVS merges. The HBT
 row leaves room for the B1 stack between Cb1 and Q1 and the B2 stack between Q1 and Q2, and the
 P band runs along Q2's collector to the P column at the right edge, which rises under Cf1's plate.

@@ -168,7 +168,7 @@ VBEs at -1.0 mV/K in V(B1) and +3100 ppm/K in the rsil strings, and holds V(P) =
 0.65 V/(Rf1 + Rf2 + Rs). Of the rest the flattest Re(Z) from 10 MHz to 1 GHz wins (its max/min
 ratio), and on a tie the lower IC1.
 
-The run of ``make design`` that wrote today's values file looked at 1080 candidates, rejected 964
+The run of ``make design`` behind today's values file looked at 1080 candidates, rejected 964
 and picked 18 fingers of M_e1 (IC1 = 0.363 mA), Cb1 = 0.1 pF, Cb2 = 2.5 pF, Rs = 400 ohm and Rin
 at the geometric mean: Rf1 = 4.90 kohm, Cf1 = 1.66 pF, Rf2 = 14.6 kohm, Cf2 = 1.67 pF, Ish =
 32.7 uA. Its nodal Re(Z) is flat within 13.85 to 13.98 ohm (1.009:1) from 10 MHz to 1 GHz, Q at
@@ -186,6 +186,37 @@ the flatness figure does not see.
 The test ``design-against-schematic`` compares the values file's prediction for the schematic
 (without the strap estimates) with an ngspice AC run of the schematic netlist at tt: 4.906 nH and
 13.71 ohm predicted, 4.940 nH and 13.95 ohm from ngspice at 500 MHz (0.7% and 1.7%, limit 2%).
+
+The pick is not a fixed point. The design runs on the cell's netlist for its operating point,
+and the same grid run on the netlist of the resized core picked another candidate of nearly the
+same flatness (1.005 against 1.009, 18 fingers with Cb1 = 0.2 pF, Cb2 = 2.5 pF and Rs = 300 ohm).
+The values file is kept from the first run, whose layout is drawn and signed off.
+
+Wiring and the retune
+---------------------
+
+The schematic has no wires, and the first layout of the sized core extracted 5.355 nH at 500 MHz
+at tt where the schematic gave 4.94 nH. ``hohga::wiring_caps`` sums the wire capacitors of an
+extracted netlist for each pair of the gyrator's nodes (P, N1, N2, B1, B2, C1 and AC ground); on
+that layout they came to 146 fF from P to ground and 2 to 8 fF between the inner nodes. With
+them in the nodal solve the same network gave 5.43 nH, 1.4% over the extraction.
+
+``hohga::retune`` (``bin/hohga retune``, ``make retune``) keeps the drawn capacitors, network and
+Rs of the values file and picks the count of M_e1 fingers whose nodal L, with the wiring, lies
+nearest the target; a tie goes to the fewer fingers. From 17 to 22 fingers it gave 5.63 to
+4.81 nH and picked 21 (4.94 nH). The sign-off run of the retuned core extracts 4.898 nH.
+``hohga::design`` takes the same wiring with ``wiring=``, but a new network moves the floorplan
+and with it the wiring, so the retune is the step that follows a layout.
+
+Predicting a fault
+------------------
+
+``bin/hohga predict`` runs the ac bench at every corner of the specification on a netlist at its
+drawn currents and lists the rows that its figures miss (l_min, l_max, rin_min and rin_wide of
+the limits file, and l_sized of our configuration at tt), with the eq. 3.4 bound on Q for 5 nH.
+With ``against=`` a second netlist, it prints the rows that the first breaks and the second
+meets. Each design fault was planted in a copy, laid out, extracted and predicted this way before
+its entry was added (signoff/hohga.toml and doc/design_review.rst, finding 9).
 
 Faults
 ------

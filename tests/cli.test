@@ -87,6 +87,21 @@ test cli-oppoint-failed-run {an ngspice run that fails: exit 1} -body {
     list $code [string match "hohga: ngspice failed*" $err]
 } -result {1 1}
 
+test cli-design-unknown {design with an unknown option: exit 1} -body {
+    lassign [hohga_cli {design cb3=1p}] code out err
+    list $code $err
+} -result {1 {hohga: unknown design option 'cb3'}}
+
+test cli-retune-no-values {retune with a values file that does not exist: exit 1} -body {
+    lassign [hohga_cli [list retune values=[case no_such.tcl]]] code out err
+    list $code [string match "hohga: cannot read the values file*" $err]
+} -result {1 1}
+
+test cli-predict-unknown {predict with an unknown option: exit 1} -body {
+    lassign [hohga_cli {predict corner=tt}] code out err
+    list $code [string match "hohga: unknown option 'corner=tt'*" $err]
+} -result {1 1}
+
 # The questions of appendix A: the six values, L, then Rin; a second pass with Rin under the bound
 test cli-interactive {asks the thesis program's questions and loops on L and Rin} -body {
     set answers "0.109\n0.342\n977\n373\n4.11p\n7.63p\n5n\n4.4\nY\n5n\n4.0\nN\n"

@@ -1,0 +1,31 @@
+# Listed miss: on the rc-extracted core, the IC1 that gives 5.0 nH at 500 MHz must leave every
+# point of the corner table inside the L band and rin rows. At slow_hot (IC1 1.12 mA) and at the
+# hot crossings of a fast HBT with slow resistors and capacitors (0.59 mA), Re(Z) falls below
+# zero near 2 to 2.5 GHz, and slow_hot's L band reaches 6.09 nH. The page is doc/corners.rst,
+# written by make corners.
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file dirname [info script]]] lib.tcl]
+
+test miss-corners-extracted {every point of the corner table meets its rows} -body {
+    set stream [open [file join $root doc corners.rst]]
+    set text [read $stream]
+    close $stream
+    set missed {}
+    # rows of the main table: a point and its fifteen cells, the misses last
+    foreach {-> point cells} [regexp -all -inline -line {^   \* - (\w+)\n((?:     - .*\n)+)} $text] {
+        set cells [split [string trim $cells] \n]
+        if {$point eq "point" || [llength $cells] != 15} {
+            continue
+        }
+        if {[string trim [lindex $cells end]] ne "- ok"} {
+            lappend missed $point
+        }
+    }
+    if {![llength [regexp -all -inline -line {^   \* - tt$} $text]]} {
+        error "no row tt in the corner table"
+    }
+    return $missed
+} -result {}
+
+cleanupTests

@@ -97,6 +97,8 @@ SI numbers or carry SPICE suffixes (`5n`, `4.11p`, `2meg`); a file given with `-
     bin/hohga netres   NETLIST NODE NODE            # wire resistance between two nodes of an extracted netlist
     bin/hohga design   [cb2="2p 2.5p"] [out=FILE]   # sizes the core against the nodal solve for a flat Re(Z)
     bin/hohga corners  [netlist=FILE]                # IC1 for 5 nH at every corner and crossing
+    bin/hohga retune   [wiring=FILE] [out=FILE]      # keeps the drawn network, sets IC1 for the extracted wiring
+    bin/hohga predict  [netlist=FILE] [against=FILE] # figures at the drawn bias at five corners, rows broken
     bin/hohga                                       # the questions of the thesis program, appendix A
 
 An unrealizable network prints `verdict = not realizable` and its reason, and no element values.
