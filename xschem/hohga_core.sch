@@ -19,7 +19,7 @@ T {@name  rppd
 w/l=@w / @l
 body VSS} 998 -162 0 0 0.2 0.2 {name=Rcl layer=13}
 T {hohga_core: gyrator active inductor core} -1100 -1160 0 0 0.6 0.6 {}
-T {Sizes written as tcleval() are read from tcl/hohga_core_values.tcl, which bin/hohga design writes.
+T {Sizes written as tcleval() are read from tcl/hohga_core_values.tcl, which bin/hohga design and retune write.
 The segment counts in the names of Rf1, Rf2 and Rs must match rf1_count, rf2_count and rs_count there.
 Each string is drawn as its two end segments and the vector between them, so that its ends can be wired.
 MOS widths are converted to um on the way because the kit's drc check reads a MOS w in um.} -1100 520 0 0 0.3 0.3 {}
