@@ -93,7 +93,10 @@ Findings of the design review
      - high
      - None to the limit. The Q study looks for a broadband negative resistance and more gm per
        milliampere in Q2.
-     - The q_500m row, which stays on the pending list. The Q study is not started yet.
+     - The q_500m row, which stays on the pending list, and doc/q_study.rst: attempt 1 (the flat
+       design, within about 2% of the eq. 3.4 bound), attempts 2 and 3 (a negative conductance at
+       B2 made of Q1's emitter sink, broadband and band-limited, ``tclsh benches/q_study.tcl``),
+       worst-corner Q 1.02, 1.26 and 1.45 at trimmed points on the schematic.
    * - 11
      - At 3% unit mismatch one of 30 fixed seeds fails DNL with a chance of about 8%.
      - low
@@ -142,6 +145,32 @@ Findings of the design review
        L at 1 GHz 2.55 nH at tt) and of the redrawn core on commit e26ca2c (0.93 ohm, L from 5.01
        to 5.44 nH, Q 0.938). The row cb2_loop with the fault cb2_return_mesh. The zin test
        ``zin-extras-move`` shows rcb1 and rcb2 acting on Z.
+   * - 19
+     - At slow_hot and code 31 the budget has no room for a replica near 0.94 IC1.
+     - high
+     - An attempt counts only with every branch in the budget. Attempts 2 and 3 of the Q study
+       add a 1:1 npn mirror reference and an inverter at Q2's current density, and were not
+       adopted.
+     - ``tclsh benches/q_study.tcl``: 4.41 mA at tt and 5.26 mA at slow_hot at the trimmed points
+       of attempt 2 (the flat design 3.38 and 3.91 mA), search currents included (doc/q_study.rst).
+   * - 20
+     - A fixed share of the C1 feed cannot carry a replica that must follow IC1 over the codes.
+     - high
+     - Attempts 2 and 3 make Q1's emitter sink itself the negative conductance, so its current is
+       IC1 and follows the reference. They failed on the corners, not on this point.
+     - doc/q_study.rst, attempts 2 and 3.
+   * - 21
+     - The 10% area sigma of every npn13G2 moves k by more than its window.
+     - high
+     - Build k from several devices at low density. Not reached: no circuit met the corners at
+       nominal, so no mismatch run was made.
+     - None yet; the rows over 30 samples come only with an adopted circuit.
+   * - 22
+     - With no standing clamp current C1 is no RF ground and moves Yf.
+     - medium
+     - ``hohga::design`` models C1's admittance from the clamp (about 1.7 kohm). The feed and
+       shunt of the bias issue must hold C1 near 200 ohm.
+     - The nodal solve (doc/hohga_tool.rst, Sizing the core); the bias cell (pending).
    * - 23
      - The ring bench's 100 fC kick into about 0.25 pF at P was taken as a 0.4 V step, far from
        small signal.
