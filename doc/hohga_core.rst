@@ -213,6 +213,17 @@ to -0.028 V. A 100 fC pulse into the open port moves V(P) by 4.1 mV (fast_cold) 
 (slow_hot) at its peak (``ring_p_peak_mv`` of the ring bench), and at every corner the ringing from
 3 to 5 us is under 5e-7 of that in the first microsecond at P and under 6e-6 in IC2.
 
+Start-up
+--------
+
+The bench ``startup`` ramps VDD from zero in 1 us and in 10 ms with the 20 uA IBIAS sink present,
+reads IC2 and Q1's emitter current 49 us after the fast ramp and 2 ms after the slow one, and
+prints the worse deviation of each from its DC value at full supply. The cell has no
+self-biased loop yet, since its currents are copies of IBIAS, so it starts from either ramp. The
+tests run the same deck on stand-ins that settle, lag by 5.14%, stay dead, or start only on
+the fast ramp. Its figures at the five corners are in the sign-off run; the bias cell, with its
+start-up device and the fault that removes it, is not built yet.
+
 Wire resistance round Cb2
 -------------------------
 

@@ -1,0 +1,47 @@
+* hohga startup: VDD ramped from 0 in 1 us and in 10 ms with IBIAS present; IC2 and Q1's emitter current against their DC values
+.param vdd=3.3
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+ibias ibias 0 20u
+xdut p vdd 0 ibias hohga_core
+.include nodeset.inc
+.control
+save v(vdd) @q.xdut.xq2.qnpn13g2[ic] @q.xdut.xq1.qnpn13g2[ie]
+op
+* Each analysis makes a new plot, so the figures are kept in variables between them.
+set vfull = $&v(vdd)
+set ic2_dc = $&@q.xdut.xq2.qnpn13g2[ic]
+set ie1_dc = $&@q.xdut.xq1.qnpn13g2[ie]
+
+* The fast ramp settles within tens of microseconds; the slow one is read 2 ms after its end.
+tran 20n 50u
+meas tran ic2_fast find @q.xdut.xq2.qnpn13g2[ic] at=50u
+meas tran ie1_fast find @q.xdut.xq1.qnpn13g2[ie] at=50u
+set ic2_fast = $&ic2_fast
+set ie1_fast = $&ie1_fast
+alter @vdd[pwl] = [ 0 0 10m $vfull ]
+tran 2u 12m
+meas tran ic2_slow find @q.xdut.xq2.qnpn13g2[ic] at=12m
+meas tran ie1_slow find @q.xdut.xq1.qnpn13g2[ie] at=12m
+
+* A dead DC solution gives no reference to judge against, which must fail rather than pass.
+let ic2_dc = $ic2_dc
+let ie1_dc = $ie1_dc
+if abs(ic2_dc) < 1e-9
+  echo "startup: the DC value of IC2 is zero"
+  quit 1
+end
+if abs(ie1_dc) < 1e-9
+  echo "startup: the DC value of Q1's emitter current is zero"
+  quit 1
+end
+let ic2_error_pct = 100*abs($ic2_fast/ic2_dc - 1)
+if 100*abs(ic2_slow/ic2_dc - 1) > ic2_error_pct
+  let ic2_error_pct = 100*abs(ic2_slow/ic2_dc - 1)
+end
+let i1_error_pct = 100*abs($ie1_fast/ie1_dc - 1)
+if 100*abs(ie1_slow/ie1_dc - 1) > i1_error_pct
+  let i1_error_pct = 100*abs(ie1_slow/ie1_dc - 1)
+end
+print ic2_error_pct i1_error_pct
+.endc
+.end

@@ -37,9 +37,10 @@ extracted netlist of the top cell, at the trim code the tool picks, at five corn
 | fast_hot | ff | bcs | 3.0 V | 85 C |
 
 Our own configuration adds rows that the port must also meet: ringing after a pulse into the open
-port must die out (bench `ring`), the part must start from a supply ramp (bench `startup`, to
-come with the PTAT cell), and the extracted wire in series with Cb2 stays at 1 ohm or less (bench
-`loop`). Sign-off extracts every cell with wire resistance.
+port must die out (bench `ring`), IC2 and Q1's emitter current must come within 5% of their DC
+values after a supply ramp of 1 us and of 10 ms (bench `startup`), L at 500 MHz at tt at the drawn
+currents must stay within 5% of the sized 5.0 nH (row `l_sized`), and the extracted wire in series
+with Cb2 stays at 1 ohm or less (bench `loop`). Sign-off extracts every cell with wire resistance.
 
 ## Ports
 
