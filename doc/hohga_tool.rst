@@ -218,6 +218,22 @@ With ``against=`` a second netlist, it prints the rows that the first breaks and
 meets. Each design fault was planted in a copy, laid out, extracted and predicted this way before
 its entry was added (signoff/hohga.toml and doc/design_review.rst, finding 9).
 
+The trim pick
+-------------
+
+``hohga::trim`` (``bin/hohga trim TABLE``) reads a table of ac figures per code (l_min_nh,
+l_max_nh, l_500m_nh, q_500m, rin_min_ohm, rin_wide_ohm) and the limits of the rows l_min, l_max,
+rin_min, rin_wide and q_500m from the limits file itself. A code qualifies when it meets the L
+band and both rin rows. Among the qualifying codes those that meet q_500m come first, then the L
+at 500 MHz nearest 5 nH, then the lower code, which keeps more Re(Z) margin. When no code
+qualifies, it takes the code with the largest worst margin of the qualifying rows (each margin
+relative to its limit), prints its figures and a line saying that no code qualified, and exits
+zero, so that sign-off still sees the best figures. Q is left out of that margin because it falls
+short at every code today and would otherwise pick by Q alone. The tests hold design review
+finding 8's case (6 mohm at 5.01 nH against 0.12 ohm at 5.06 nH), ties and the Q preference in
+both orders, each row just inside and past its limit, and garbled tables. The DAC whose codes it
+picks, and the benches that call it per corner, are not built yet.
+
 Faults
 ------
 

@@ -100,6 +100,7 @@ SI numbers or carry SPICE suffixes (`5n`, `4.11p`, `2meg`); a file given with `-
     bin/hohga corners  [netlist=FILE]                # IC1 for 5 nH at every corner and crossing
     bin/hohga retune   [wiring=FILE] [out=FILE]      # keeps the drawn network, sets IC1 for the extracted wiring
     bin/hohga predict  [netlist=FILE] [against=FILE] # figures at the drawn bias at five corners, rows broken
+    bin/hohga trim     TABLE [limits=FILE]          # the trim code from a table of ac figures per code
     bin/hohga                                       # the questions of the thesis program, appendix A
 
 An unrealizable network prints `verdict = not realizable` and its reason, and no element values.
