@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1; source $(abspath tcl/hohga_core_values.tcl)'
 
-.PHONY: all netlists layout signoff test design retune clean corners
+.PHONY: all netlists layout signoff test design retune clean corners datasheet-ngspice
 
 all: signoff
 
@@ -67,3 +67,8 @@ clean:
 corners: netlists layout
 	signoff extract signoff/hohga.toml hohga_core
 	tclsh bin/hohga corners netlist=build/extracted/hohga_core.spice target=5n out=doc/corners.rst run=build/corners
+
+# The datasheet tables with plain ngspice on the rc-extracted core; CACE is not set up
+datasheet-ngspice: netlists layout
+	signoff extract signoff/hohga.toml hohga_core
+	tclsh bin/hohga datasheet netlist=build/extracted/hohga_core.spice out=doc/datasheet.md run=build/datasheet

@@ -45,6 +45,11 @@ current over another) and a subtraction of k times the delta-VBE current from a 
 the study that arithmetic is done on the simulated voltages, not by devices, so the figures
 above hold the devices' own laws and not yet the divider's errors, its mismatch or its start-up.
 
+Today's core takes IC1 as a fixed copy of IBIAS, so L follows temperature: at tt and 3.3 V, L at
+500 MHz on the rc-extracted core goes from 3.54 nH at -40 C through 4.90 nH at 27 C to 6.37 nH
+at 85 C (doc/datasheet.md, ``make datasheet-ngspice``), -28% and +30% against the 10% that the
+bias cell must hold.
+
 Open
 ----
 

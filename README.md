@@ -66,6 +66,9 @@ Three more targets remake generated files, which are committed:
     make retune     # keeps the drawn network and sets IC1 for the extracted wiring (bin/hohga retune)
     make corners    # the IC1 that gives 5 nH at every corner and crossing, into doc/corners.rst
     make svg        # redraws doc/hohga_core.svg from the schematic
+    make datasheet-ngspice  # doc/datasheet.md, the core's figures over corners, temperature and supply
+
+The committed datasheet is made by the plain ngspice path; CACE is not set up yet.
 
 The schematic and the layout script both read their sizes from `tcl/hohga_core_values.tcl`.
 
