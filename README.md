@@ -7,9 +7,11 @@ considerations of a bipolar active inductor* (chapter 2). A 5-bit sg13_hv curren
 collector current of the common-emitter HBT, and the Tcl tool `hohga` sizes the circuit and picks
 the trim code for each corner.
 
-The first cell, `hohga_core`, is drawn, laid out and signed off in CI. It has a fixed IC2 for now:
-the DAC, the PTAT bias of Q1 and the top cell `hohga_ind` come later, and `signoff/pending` lists
-every figure and part not met or not built yet.
+The first cell, `hohga_core`, is drawn, laid out and run through sign-off in CI, whose verdict is
+SIGNOFF OPEN: it is not signed off. It has fixed currents for now. At tt it gives 4.90 nH at 500 MHz
+with a Q of 1.16, and L follows the corners and temperature (doc/datasheet.md). The DAC, the bias
+cell of Q1 and the top cell `hohga_ind` come later, and `signoff/pending` lists every figure and
+part not met or not built yet. Q at 500 MHz stays far below the specification's 4 (doc/q_study.rst).
 
 ## Specification
 
