@@ -234,6 +234,15 @@ finding 8's case (6 mohm at 5.01 nH against 0.12 ohm at 5.06 nH), ties and the Q
 both orders, each row just inside and past its limit, and garbled tables. The DAC whose codes it
 picks, and the benches that call it per corner, are not built yet.
 
+The datasheet
+-------------
+
+``hohga::datasheet`` (``bin/hohga datasheet``, ``make datasheet-ngspice``) runs the ac bench of
+sign-off with plain ngspice on a netlist at its drawn currents, at the corners of the limits file,
+at tt from -40 to 85 C and at tt from 2.7 to 3.9 V, adds the supply current and V(P) from the
+operating point, and writes the tables of doc/datasheet.md with the command and commit that made
+them. Its test runs a series RL, whose figures are known by hand (5 nH, Q 3.927, 4 ohm, 1.020 mA).
+
 Faults
 ------
 
