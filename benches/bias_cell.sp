@@ -1,7 +1,8 @@
 * hohga_bias_ref: IC1 reference, I_out = 36 IBIAS I_P/I_N from a delta-VBE cell, a VBE/R cell and a translinear divider
 *
 * VDD   3.0 to 3.6 V
-* IBIAS 20 uA drawn out of the pin by an external sink; the pin sits on the cell's own diode
+* IBIAS 20 uA drawn out of the pin by an external sink; the pin sits on the cell's own diode,
+*       about 1.5 V below VDD
 * OUT   NMOS sink, about 0.42 mA at 27 C, tt; held near 0.82 V by the core
 *
 * I_P = dVBE/R and I_N = VBE/(5 R) - I_P use the same rppd unit, so the sheet cancels in
@@ -18,6 +19,7 @@ xmloop_feed loop_top IBIAS VDD VDD sg13_hv_pmos w=8u l=4u ng=1 m=1
 xmrail_feed rail IBIAS VDD VDD sg13_hv_pmos w=8u l=4u ng=1 m=1
 
 * delta-VBE cell, one unit against eight
+* ptat_cascode, one VBE and one VGS up, biases every NMOS cascode of the cell
 xmptat_diode ptat_gate ptat_gate VDD VDD sg13_hv_pmos w=2u l=8u ng=1 m=4
 xmptat_feed ptat_cascode ptat_gate VDD VDD sg13_hv_pmos w=2u l=8u ng=1 m=4
 xnptat_shift ptat_cascode ptat_cascode ptat_base VSS sg13_hv_nmos w=10u l=2u ng=1 m=1
@@ -45,6 +47,8 @@ xmptat_subtract difference ptat_gate VDD VDD sg13_hv_pmos w=2u l=8u ng=1 m=4
 xnvbe_cascode vbe_top ptat_cascode vbe_collector VSS sg13_hv_nmos w=10u l=2u ng=1 m=4
 xqvbe vbe_collector vbe_base VSS VSS npn13G2 Nx=1
 xnvbe_follower difference vbe_top vbe_base VSS sg13_hv_nmos w=10u l=2u ng=1 m=3
+* loop compensation, 1 pF; the loop oscillates with 0.1 pF and settles with 0.2 pF
+xcvbe vbe_top VSS cap_cmim w=26u l=26u
 * R_C, twenty units (k = 5)
 xrvbe_1 vbe_base vbe_string_1 VSS rppd w=1u l=10u b=0
 xrvbe_2 vbe_string_1 vbe_string_2 VSS rppd w=1u l=10u b=0
@@ -84,6 +88,8 @@ xqrail_lower rail_middle rail_middle VSS VSS npn13G2 Nx=1
 * translinear divider, eight units per junction
 * VBE(IBIAS) + VBE(I_P) = VBE(I_N) + VBE(I_out/36)
 xnloop_cascode loop_top ptat_cascode loop_collector VSS sg13_hv_nmos w=10u l=2u ng=1 m=4
+* loop compensation, 1 pF, as for vbe_top
+xcloop loop_top VSS cap_cmim w=26u l=26u
 xqloop_bias_1 loop_collector loop_ptat VSS VSS npn13G2 Nx=1
 xqloop_bias_2 loop_collector loop_ptat VSS VSS npn13G2 Nx=1
 xqloop_bias_3 loop_collector loop_ptat VSS VSS npn13G2 Nx=1

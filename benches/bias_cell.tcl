@@ -99,24 +99,31 @@ proc operating_point {name temp vdd args} {
     return $values
 }
 
-# OUT current at the end of a VDD ramp from 0, from the all-off state
+# OUT current at the end of a VDD ramp from 0, from the all-off state, with its least and
+# greatest over the last tenth of the run, which catch a cell left ringing; the step is held
+# short, since long steps can hide a ringing loop
 proc ramp {name rise stop step} {
     global build cell
     set folder [file join $build $name]
     file delete -force $folder
     hohga::spiceinit $folder
     set here [file normalize $folder]
+    set from [expr {0.9*[hohga::number $stop]}]
     set deck [deck_head "$name, VDD from 0 to 3.3 V in $rise s" hbt_typ mos_tt res_typ cap_typ $cell]
     lappend deck "vdd vdd 0 pwl(0 0 $rise 3.3)" "ibias ibias 0 20u" "vout out 0 0.82" \
         "xcell vdd 0 ibias out hohga_bias_ref" ".temp 27" \
-        ".control" "save i(vout)" "tran $step $stop" "meas tran iout_end find i(vout) at=$stop" \
-        "let iout = -iout_end" "print iout > [file join $here tran.txt]" ".endc" ".end"
+        ".control" "save i(vout)" "tran $step $stop 0 $step" "meas tran end find i(vout) at=$stop" \
+        "meas tran least min i(vout) from=$from to=$stop" "meas tran greatest max i(vout) from=$from to=$stop" \
+        "let iout = -end" "let iout_high = -least" "let iout_low = -greatest" \
+        "print iout iout_low iout_high > [file join $here tran.txt]" ".endc" ".end"
     hohga::ngspice $folder [join $deck \n]
     set values [hohga::run_figures $folder tran.txt]
-    if {![dict exists $values iout]} {
-        error "the run in $folder printed no iout"
+    foreach key {iout iout_low iout_high} {
+        if {![dict exists $values $key]} {
+            error "the run in $folder printed no $key"
+        }
     }
-    dict get $values iout
+    return $values
 }
 
 proc statistics {values} {
@@ -137,7 +144,7 @@ proc mismatch_samples {name text} {
     global samples
     set values {}
     for {set seed 1} {$seed <= $samples} {incr seed} {
-        set values [lappend values [dict get [operating_point ${name}_$seed 27 3.3 -mismatch 1 -seed $seed -text $text] iout]]
+        lappend values [dict get [operating_point ${name}_$seed 27 3.3 -mismatch 1 -seed $seed -text $text] iout]
     }
     statistics $values
 }
@@ -195,10 +202,15 @@ if {$corner_spread > $corner_limit} {
 # start-up
 puts ""
 foreach {name rise stop step} {ramp_1us 1u 100u 10n ramp_10ms 10m 12m 2u} {
-    set end [ramp $name $rise $stop $step]
-    set error [expr {100*abs($end/$typical - 1)}]
-    puts [format "VDD from 0 in %-4s: I_out %s uA at %s, %.2f%% from DC (limit %.1f%%)" $rise [microamps $end] $stop $error $startup_limit]
-    if {$error > $startup_limit} {
+    set values [ramp $name $rise $stop $step]
+    set error 0.0
+    foreach key {iout iout_low iout_high} {
+        set error [expr {max($error, 100*abs([dict get $values $key]/$typical - 1))}]
+    }
+    puts [format "VDD from 0 in %-4s: I_out %s uA at %s, %s to %s uA over its last tenth; %.2f%% from DC at most (limit %.1f%%)" \
+        $rise [microamps [dict get $values iout]] $stop [microamps [dict get $values iout_low]] \
+        [microamps [dict get $values iout_high]] $error $startup_limit]
+    if {$error > $startup_limit && "start-up" ni $failed} {
         lappend failed start-up
     }
 }
@@ -213,14 +225,18 @@ puts [format "mismatch, %d samples at tt, 27 C: mean %s uA, sigma %s uA (%.2f%%)
     [microamps [dict get $spread high]] [expr {100*[dict get $spread worst]/[dict get $spread mean]}]]
 if {$split} {
     foreach {group pattern} {
-        "delta-VBE pair (1 + 8 npn)" {^xqptat_}
-        "divider npn (4 x 8)" {^xqloop_}
+        "delta-VBE unit npn" {^xqptat_unit$}
+        "delta-VBE eight npn" {^xqptat_eight_}
+        "divider npn at IBIAS (8)" {^xqloop_bias_}
+        "divider npn at I_P (8)" {^xqloop_ptat_}
+        "divider npn at I_N (8)" {^xqloop_difference_}
+        "divider npn at I_out/36 (8)" {^xqloop_out_}
         "VBE npn" {^xqvbe$}
         "rail npn" {^xqrail_}
         "MOS" {^x[mn]}
         "rppd" {^xr}
     } {
-        set name mismatch_[string map {( {} ) {} + {} " " _} [lindex $group 0]]
+        set name mismatch_[string map {( {} ) {} / {} " " _} $group]
         set part [mismatch_samples $name [keep_mismatch $cell $pattern]]
         puts [format "  only %-28s sigma %.2f%%, worst %.2f%%" $group \
             [expr {100*[dict get $part sigma]/[dict get $part mean]}] [expr {100*[dict get $part worst]/[dict get $part mean]}]]
