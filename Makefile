@@ -24,6 +24,14 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc tcl/hohga_core_
 	@test -s $@
 	@if grep -n '=?' $@; then rm -f $@; echo "$@: a size has no value in the values file" >&2; exit 1; fi
 
+# no layout yet, so not in CELLS; no values file
+netlists: build/netlist/hohga_bias.spice
+
+build/netlist/hohga_bias.spice: xschem/hohga_bias.sch xschem/hohga_bias.sym xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
+	@test -s $@
+
 # zoom_full leaves free text out, so the print area is the sheet's extent in schematic units
 .PHONY: svg
 svg: xschem/hohga_core.sch xschem/hohga_core.sym xschem/xschemrc tcl/hohga_core_values.tcl
@@ -35,6 +43,16 @@ svg: xschem/hohga_core.sch xschem/hohga_core.sym xschem/xschemrc tcl/hohga_core_
 	  xschem/hohga_core.sch
 	@test -s build/svg/hohga_core.svg
 	cp build/svg/hohga_core.svg doc/hohga_core.svg
+
+.PHONY: svg-bias
+svg-bias: xschem/hohga_bias.sch xschem/hohga_bias.sym xschem/xschemrc
+	@mkdir -p build/svg $(HOME)/.xschem
+	@rm -f build/svg/hohga_bias.svg
+	xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command 'xschem line_width 1.2; xschem print svg $(abspath build/svg/hohga_bias.svg) 6750 1700 -400 -2000 6350 -300; exit' \
+	  xschem/hohga_bias.sch
+	@test -s build/svg/hohga_bias.svg
+	cp build/svg/hohga_bias.svg doc/hohga_bias.svg
 
 # The kit's PCell library preprocesses its code through a fixed file name in the temporary
 # folder, so layout builds that run at once (sign-off's fault copies) each get their own.

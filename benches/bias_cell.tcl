@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Bench for hohga_bias_ref (benches/bias_cell.sp), the IC1 reference: OUT held at 0.82 V, a
-# 20 uA IBIAS sink. It prints the output current over temperature at tt against T^2.30, over
+# Bench for hohga_bias (the netlist of xschem/hohga_bias.sch), the IC1 reference: OUT held at
+# 0.82 V, a 20 uA IBIAS sink. It prints the output current over temperature at tt against T^2.30, over
 # supply and over the resistor corners at 27 C, the supply current, the start-up from two VDD
 # ramps and the spread over 30 mismatch samples at tt, 27 C. With "split" it also runs the
 # mismatch samples with the mismatch of one group of devices at a time.
@@ -14,7 +14,7 @@ lappend auto_path [file join $root tcl]
 package require hohga
 
 set split [expr {[lindex $argv 0] eq "split"}]
-set netlist [file join $root benches bias_cell.sp]
+set netlist [file join $root build netlist hohga_bias.spice]
 set build [file join $root build bias_cell]
 set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 
@@ -65,7 +65,7 @@ proc deck_head {title hbt mos res cap text} {
 }
 
 proc bench_lines {vdd} {
-    list "vdd vdd 0 $vdd" "ibias ibias 0 20u" "vout out 0 0.82" "xcell vdd 0 ibias out hohga_bias_ref"
+    list "vdd vdd 0 $vdd" "ibias ibias 0 20u" "vout out 0 0.82" "xcell vdd 0 ibias out hohga_bias"
 }
 
 # One operating point; the figures come back as a dict
@@ -111,7 +111,7 @@ proc ramp {name rise stop step} {
     set from [expr {0.9*[hohga::number $stop]}]
     set deck [deck_head "$name, VDD from 0 to 3.3 V in $rise s" hbt_typ mos_tt res_typ cap_typ $cell]
     lappend deck "vdd vdd 0 pwl(0 0 $rise 3.3)" "ibias ibias 0 20u" "vout out 0 0.82" \
-        "xcell vdd 0 ibias out hohga_bias_ref" ".temp 27" \
+        "xcell vdd 0 ibias out hohga_bias" ".temp 27" \
         ".control" "save i(vout)" "tran $step $stop 0 $step" "meas tran end find i(vout) at=$stop" \
         "meas tran least min i(vout) from=$from to=$stop" "meas tran greatest max i(vout) from=$from to=$stop" \
         "let iout = -end" "let iout_high = -least" "let iout_low = -greatest" \
@@ -171,7 +171,7 @@ set scale [expr {($high + $low)/2}]
 set law_error [expr {100*($high - $low)/($high + $low)}]
 set fitted [hohga::temperature_exponent [lmap {temp values} $points { list $temp [dict get $values iout] }]]
 
-puts "hohga_bias_ref: OUT at 0.82 V, IBIAS 20 uA, tt, VDD 3.3 V"
+puts "hohga_bias: OUT at 0.82 V, IBIAS 20 uA, tt, VDD 3.3 V"
 puts [format "%6s  %9s  %12s  %9s  %12s  %9s" "T (C)" "I_out uA" "fit T^$exponent" "error" "I_VDD uA" "VDD-IBIAS"]
 foreach {temp values} $points ratio $ratios {
     set fit [expr {$scale*pow(($temp + 273.15)/300.15, $exponent)}]

@@ -4,8 +4,9 @@ hohga_bias
 The cell ``hohga_bias`` will give Q1 its current. Holding L at 5 nH at a constant IC2 needs IC1 to
 rise about as T^2.30 from -40 to 85 C (doc/corners.rst, fitted over the tt points of the
 rc-extracted core), with a magnitude that does not follow a resistor's sheet corner. The cell is
-not drawn or laid out yet. This note records the choice of its law, from a study run on kit
-devices, and its reference as a SPICE subcircuit of kit devices with its bench.
+drawn in xschem (doc/hohga_bias.svg, ``make svg-bias``) but not laid out or placed in the core
+yet. This note records the choice of its law, from a study run on kit devices, and the cell with
+its bench.
 
 The IC1 law
 -----------
@@ -54,9 +55,10 @@ bias cell must hold.
 The reference
 -------------
 
-``benches/bias_cell.sp`` holds the reference as a subcircuit of kit devices,
-``hohga_bias_ref VDD VSS IBIAS OUT``, and ``tclsh benches/bias_cell.tcl`` runs it with OUT held at
-0.82 V (where it will sink Q1's emitter current from B2) and a 20 uA IBIAS sink. It computes
+``xschem/hohga_bias.sch`` draws the reference with kit devices as the cell
+``hohga_bias VDD VSS IBIAS OUT``, and ``tclsh benches/bias_cell.tcl`` runs its netlist (``make
+netlists`` writes it) with OUT held at 0.82 V, where it will sink Q1's emitter current from B2,
+and a 20 uA IBIAS sink. It computes
 I_out = 36 IBIAS I_P/I_N with I_P = dVBE/R and I_N = VBE/(5 R) - I_P, so k = 5, set by the ratio
 of two strings of one rppd unit (4 and 20 units).
 
@@ -119,7 +121,7 @@ The HBT corners move the output by -2.0% and +1.5% at 27 C.
 Open
 ----
 
-The cell as drawn in xschem, its common-centroid layout, its place in the core (the core's own
+The cell's common-centroid layout, its own [[cell]] in sign-off, its place in the core (the core's own
 IBIAS diode MREF would share the 20 uA with the reference's diode, so one of them must go), the
 fault that removes its start-up, the C1 feed and shunt, the supply budget at slow_hot and code 31,
 a mismatch row of our own and L over temperature with the cell in place are not built yet. The start-up bench and its rows exist

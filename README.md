@@ -68,6 +68,7 @@ Three more targets remake generated files, which are committed:
     make retune     # keeps the drawn network and sets IC1 for the extracted wiring (bin/hohga retune)
     make corners    # the IC1 that gives 5 nH at every corner and crossing, into doc/corners.rst
     make svg        # redraws doc/hohga_core.svg from the schematic
+    make svg-bias   # redraws doc/hohga_bias.svg, the IC1 reference (not yet laid out)
     make datasheet-ngspice  # doc/datasheet.md, the core's figures over corners, temperature and supply
 
 The committed datasheet is made by the plain ngspice path; CACE is not set up yet.
