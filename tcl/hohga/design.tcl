@@ -452,6 +452,50 @@ proc hohga::dc_budget {bias ish rsum} {
     return ""
 }
 
+# The strap estimates of the options and, when given, the wiring of an extracted netlist
+proc hohga::design_extras {options} {
+    set extras [dict create]
+    foreach key {re1 rb1 re2 rb2 rcb1 rcb2} {
+        set value [hohga::number [dict get $options -$key]]
+        if {$value < 0} {
+            error "$key must be zero or more"
+        }
+        dict set extras $key $value
+    }
+    if {[dict get $options -wiring] ne ""} {
+        dict set extras wiring [hohga::wiring_caps [dict get $options -wiring]]
+    }
+    return $extras
+}
+
+# The admittance to ground at P, B1, B2 and C1 of everything that is not the gyrator, measured
+# once at the cell's bias with M_e1 at the given fingers, added to extras
+proc hohga::with_node_admittances {extras text fingers folder f} {
+    set bias [hohga::design_bias $text $fingers [file join $folder bias0] $f]
+    set voltages {}
+    foreach {node key} {P p B1 xdut.b1 B2 xdut.b2 C1 xdut.c1} {
+        lappend voltages $node [dict get $bias nodes $key]
+    }
+    set admittances [hohga::node_admittances $text $voltages [file join $folder nodes] $f]
+    foreach {node g c} {P gp cgp B1 gb1 cgb1 B2 gb2 cgb2 C1 gc1 cc1} {
+        lassign [dict get $admittances $node] conductance capacitance
+        dict set extras $g $conductance
+        dict set extras $c $capacitance
+    }
+    return $extras
+}
+
+# What the nodal solve predicts for the schematic, which has neither straps nor wires: {l r} at f
+proc hohga::schematic_figures {bias cb1 cb2 network extras f} {
+    set bare $extras
+    foreach key {re1 rb1 re2 rb2 rcb1 rcb2} {
+        dict set bare $key 0.0
+    }
+    dict unset bare wiring
+    set lrq [hohga::lrq [hohga::design_params $bias $cb1 $cb2 $network $bare] $f]
+    list [dict get $lrq l] [dict get $lrq r]
+}
+
 # options as in design_defaults; returns a dict with the pick, every candidate and the values
 proc hohga::design {args} {
     variable design_defaults
@@ -477,32 +521,10 @@ proc hohga::design {args} {
     set lband [hohga::number [dict get $options -lband]]
     set pitch [hohga::number [dict get $options -pitch]]
     set margin [hohga::number [dict get $options -margin]]
-    set extras [dict create]
-    foreach key {re1 rb1 re2 rb2 rcb1 rcb2} {
-        set value [hohga::number [dict get $options -$key]]
-        if {$value < 0} {
-            error "$key must be zero or more"
-        }
-        dict set extras $key $value
-    }
-    if {[dict get $options -wiring] ne ""} {
-        dict set extras wiring [hohga::wiring_caps [dict get $options -wiring]]
-    }
     set folder [dict get $options -run]
     file mkdir $folder
-
-    # MOS drain capacitance at the nodes, once, at the cell's own bias
-    set bias0 [hohga::design_bias $text [lindex [dict get $options -fingers] 0] [file join $folder bias0] $f]
-    set voltages {}
-    foreach {node key} {P p B1 xdut.b1 B2 xdut.b2 C1 xdut.c1} {
-        lappend voltages $node [dict get $bias0 nodes $key]
-    }
-    set admittances [hohga::node_admittances $text $voltages [file join $folder nodes] $f]
-    foreach {node g c} {P gp cgp B1 gb1 cgb1 B2 gb2 cgb2 C1 gc1 cc1} {
-        lassign [dict get $admittances $node] conductance capacitance
-        dict set extras $g $conductance
-        dict set extras $c $capacitance
-    }
+    set extras [hohga::with_node_admittances [hohga::design_extras $options] $text \
+        [lindex [dict get $options -fingers] 0] $folder $f]
 
     set candidates {}
     set rejected {}
@@ -567,15 +589,10 @@ proc hohga::design {args} {
     set best [hohga::pick $candidates]
 
     # the same values without the strap estimates, as the schematic has them
-    set bare $extras
-    foreach key {re1 rb1 re2 rb2 rcb1 rcb2} {
-        dict set bare $key 0.0
-    }
-    dict unset bare wiring
     set bias [hohga::design_bias $text [dict get $best fingers] [file join $folder fingers_[dict get $best fingers]] $f]
-    set lrq [hohga::lrq [hohga::design_params $bias [dict get $best cb1] [dict get $best cb2] $best $bare] $f]
-    dict set best schematic_l [dict get $lrq l]
-    dict set best schematic_r [dict get $lrq r]
+    lassign [hohga::schematic_figures $bias [dict get $best cb1] [dict get $best cb2] $best $extras $f] l r
+    dict set best schematic_l $l
+    dict set best schematic_r $r
     dict create best $best candidates $candidates rejected $rejected extras $extras
 }
 
@@ -675,13 +692,7 @@ proc hohga::retune {args} {
     close $stream
     set target [hohga::number [dict get $options -target]]
     set f [hohga::number [dict get $options -f]]
-    set extras [dict create]
-    foreach key {re1 rb1 re2 rb2 rcb1 rcb2} {
-        dict set extras $key [hohga::number [dict get $options -$key]]
-    }
-    if {[dict get $options -wiring] ne ""} {
-        dict set extras wiring [hohga::wiring_caps [dict get $options -wiring]]
-    }
+    set extras [hohga::design_extras $options]
 
     # the network as drawn
     set network [dict create]
@@ -703,17 +714,7 @@ proc hohga::retune {args} {
     set folder [dict get $options -run]
     file mkdir $folder
     set fingers [dict get $options -fingers]
-    set bias0 [hohga::design_bias $text [lindex $fingers 0] [file join $folder bias0] $f]
-    set voltages {}
-    foreach {node key} {P p B1 xdut.b1 B2 xdut.b2 C1 xdut.c1} {
-        lappend voltages $node [dict get $bias0 nodes $key]
-    }
-    set admittances [hohga::node_admittances $text $voltages [file join $folder nodes] $f]
-    foreach {node g c} {P gp cgp B1 gb1 cgb1 B2 gb2 cgb2 C1 gc1 cc1} {
-        lassign [dict get $admittances $node] conductance capacitance
-        dict set extras $g $conductance
-        dict set extras $c $capacitance
-    }
+    set extras [hohga::with_node_admittances $extras $text [lindex $fingers 0] $folder $f]
 
     set rows {}
     foreach count $fingers {
@@ -729,13 +730,9 @@ proc hohga::retune {args} {
     }
     set best [hohga::pick_nearest $rows $target]
 
-    set bare $extras
-    foreach key {re1 rb1 re2 rb2 rcb1 rcb2} {
-        dict set bare $key 0.0
-    }
-    dict unset bare wiring
-    set lrq [hohga::lrq [hohga::design_params [dict get $best bias] [dict get $network cb1] [dict get $network cb2] $network $bare] $f]
-    dict set best schematic_l [dict get $lrq l]
-    dict set best schematic_r [dict get $lrq r]
+    lassign [hohga::schematic_figures [dict get $best bias] [dict get $network cb1] [dict get $network cb2] \
+        $network $extras $f] l r
+    dict set best schematic_l $l
+    dict set best schematic_r $r
     dict create best $best rows $rows
 }
