@@ -1,7 +1,8 @@
 # Datasheet tables from plain ngspice: the ac bench and the supply current of a netlist at its
 # drawn currents, at the corners of the specification and over temperature and supply at tt.
 
-# Figures of the ac bench and the operating point at one point: dict of figures
+# Figures of the ac bench and the operating point at one point, at the drawn currents: dict of
+# figures (bin/hohga predict takes its rows from here as well)
 proc hohga::datasheet_point {copy point folder} {
     set keys {l_min_nh l_max_nh l_500m_nh q_500m rin_min_ohm rin_wide_ohm r_flatness}
     lassign [hohga::corner_bench [dict get $point vdd] [dict get $point temp]] circuit control

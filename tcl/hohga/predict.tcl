@@ -57,27 +57,13 @@ proc hohga::predict {args} {
     file mkdir $run
     variable corner_starts {}
     set copy [hohga::search_copy [dict get $options -netlist] [file join $run hohga_core_search.spice]]
-    set keys {l_min_nh l_max_nh rin_min_ohm rin_wide_ohm l_500m_nh q_500m}
     set caps [hohga::netlist_caps [dict get $options -netlist]]
     set rows {}
     foreach point [dict get $setup corners] {
         set name [dict get $point name]
-        lassign [hohga::corner_bench [dict get $point vdd] [dict get $point temp]] circuit control
         set folder [file normalize [file join $run $name]]
-        set end [lsearch -regexp $control {^\.endc}]
-        set control [linsert $control $end "print $keys > [file join $folder figures.txt]"]
-        set control [linsert $control 1 "op" "print all > [file join $folder nodes.txt]"]
-        hohga::spiceinit $folder
-        hohga::ngspice $folder [hohga::corner_deck $copy $point 0.0 $circuit $control]
-        hohga::corner_keep $folder [dict get $point temp]
-        set values [hohga::run_figures $folder figures.txt]
-        set row [dict create name $name]
-        foreach key $keys {
-            if {![dict exists $values $key]} {
-                error "the ac bench at $name printed no $key"
-            }
-            dict set row $key [dict get $values $key]
-        }
+        set row [dict merge [dict create name $name] [hohga::datasheet_point $copy $point $folder]]
+        lassign [hohga::corner_bench [dict get $point vdd] [dict get $point temp]] circuit
         dict set row misses [hohga::predict_misses $row [dict get $setup limits] $sized $name]
 
         # the thesis bound at this bias: eq. 3.4 for 5 nH, with Cb1 and Cb2 in C1 and C2
