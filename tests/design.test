@@ -195,11 +195,24 @@ test design-nearest {the L nearest the target wins in both orders, the fewer fin
         [dict get [hohga::pick_nearest [list $near $twin] 5.0] fingers]
 } -result {20 20 20 20}
 
+# the two faulty copies are made from the core's own values file, one line changed in each
 test design-read-values {the values file of the core, and one without a key or with a garbled value} -body {
-    set values [hohga::read_values [file join $root tcl hohga_core_values.tcl]]
-    list [dict get $values rs_count] [catch {hohga::read_values [file join $root tests cases design_values_missing.tcl]} message] \
+    set path [file join $root tcl hohga_core_values.tcl]
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    set folder [file join $root build tests design_values]
+    file mkdir $folder
+    foreach {name changed} [list missing [regsub -line {^set hohga_core\(cf2_w\) .*$} $text ""] \
+            garbled [regsub -line {^(set hohga_core\(cb2_w\)) .*$} $text {\1 44.6um}]] {
+        set stream [open [file join $folder $name.tcl] w]
+        puts $stream $changed
+        close $stream
+    }
+    set values [hohga::read_values $path]
+    list [dict get $values rs_count] [catch {hohga::read_values [file join $folder missing.tcl]} message] \
         [string match "*has no cf2_w" $message] \
-        [catch {hohga::read_values [file join $root tests cases design_values_garbled.tcl]} message] \
+        [catch {hohga::read_values [file join $folder garbled.tcl]} message] \
         [string match "*cb2_w is not a number*" $message]
 } -result {2 1 1 1 1}
 
