@@ -75,7 +75,7 @@ design: netlists
 
 retune: netlists layout
 	signoff extract signoff/hohga.toml hohga_core
-	tclsh bin/hohga retune wiring=build/extracted/hohga_core.spice fingers="17 18 19 20 21 22" \
+	tclsh bin/hohga retune wiring=build/extracted/hohga_core.spice fingers="27 28 29 30 31 32 33 34 35" \
 	  out=tcl/hohga_core_values.tcl
 
 clean:

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# Bench for hohga_bias (the netlist of xschem/hohga_bias.sch), the IC1 reference: OUT held at
-# 0.82 V, a 20 uA IBIAS sink. It prints the output current over temperature at tt against T^2.30, over
+# Bench for hohga_bias (the netlist of xschem/hohga_bias.sch), the IC1 reference: its NG line into
+# an M_e1 of the core's size (31 fingers) whose drain is held at 0.82 V, its PG line into an M_feed
+# (34 fingers) and C1 held at 1.8 V, a 20 uA IBIAS sink. It prints the output current over temperature at tt against T^2.30, over
 # supply and over the resistor corners at 27 C, the supply current, the start-up from two VDD
 # ramps and the spread over 30 mismatch samples at tt, 27 C. With "split" it also runs the
 # mismatch samples with the mismatch of one group of devices at a time.
@@ -38,11 +39,12 @@ proc nodesets {temp vdd} {
         xcell.ptat_gate [expr {$vdd - 1.4}] xcell.ptat_cascode [expr {$base + 0.9}] xcell.ptat_base $base \
         xcell.ptat_collector $base xcell.ptat_emitter [expr {2.1*$thermal}] \
         xcell.vbe_top [expr {$vbe + 0.95}] xcell.vbe_collector $base xcell.vbe_base $vbe \
-        xcell.difference [expr {$vdd - 1.3}] xcell.sink_ptat 1.0 xcell.sink_difference 1.0 \
+        xcell.difference [expr {$vdd - 1.5}] xcell.sink_ptat 0.92 xcell.sink_difference 1.02 \
         xcell.rail [expr {2*$vbe - 0.05}] xcell.rail_middle [expr {$vbe - 0.03}] \
         xcell.loop_top [expr {2*$vbe - 0.1}] xcell.loop_collector $base xcell.loop_ptat [expr {$vbe - 0.03}] \
-        xcell.loop_difference [expr {$vbe - 0.05}] xcell.loop_out_collector $base xcell.loop_out [expr {$vdd - 1.3}] \
-        xcell.out_gate 1.0 xcell.start 0]
+        xcell.loop_difference [expr {$vbe - 0.05}] xcell.loop_out_collector $base pg [expr {$vdd - 1.12}] \
+        ng 0.96 xcell.start 0 xcell.rep_top [expr {2*$vbe + 0.33}] xcell.rep_gate [expr {2*$vbe - 0.6}] \
+        xcell.rep_diode [expr {2*$vbe + 0.03}] xcell.rep_mid [expr {$vbe + 0.01}] xcell.shunt_gate 0.83]
     lmap {node value} $guesses { format ".nodeset v(%s)=%.4f" $node $value }
 }
 
@@ -65,7 +67,9 @@ proc deck_head {title hbt mos res cap text} {
 }
 
 proc bench_lines {vdd} {
-    list "vdd vdd 0 $vdd" "ibias ibias 0 20u" "vout out 0 0.82" "xcell vdd 0 ibias out hohga_bias"
+    list "vdd vdd 0 $vdd" "ibias ibias 0 20u" "vout out 0 0.82" "xcell vdd 0 ibias pg ng c1 hohga_bias" \
+        "xe1 out ng 0 0 sg13_hv_nmos w=124u l=2u ng=31 m=1" "xfeed c1 pg vdd vdd sg13_hv_pmos w=272u l=2u ng=34 m=1" \
+        "vc1 c1 0 1.8"
 }
 
 # One operating point; the figures come back as a dict
@@ -110,8 +114,7 @@ proc ramp {name rise stop step} {
     set here [file normalize $folder]
     set from [expr {0.9*[hohga::number $stop]}]
     set deck [deck_head "$name, VDD from 0 to 3.3 V in $rise s" hbt_typ mos_tt res_typ cap_typ $cell]
-    lappend deck "vdd vdd 0 pwl(0 0 $rise 3.3)" "ibias ibias 0 20u" "vout out 0 0.82" \
-        "xcell vdd 0 ibias out hohga_bias" ".temp 27" \
+    lappend deck "vdd vdd 0 pwl(0 0 $rise 3.3)" {*}[lrange [bench_lines 3.3] 1 end] ".temp 27" \
         ".control" "save i(vout)" "tran $step $stop 0 $step" "meas tran end find i(vout) at=$stop" \
         "meas tran least min i(vout) from=$from to=$stop" "meas tran greatest max i(vout) from=$from to=$stop" \
         "let iout = -end" "let iout_high = -least" "let iout_low = -greatest" \
@@ -171,7 +174,7 @@ set scale [expr {($high + $low)/2}]
 set law_error [expr {100*($high - $low)/($high + $low)}]
 set fitted [hohga::temperature_exponent [lmap {temp values} $points { list $temp [dict get $values iout] }]]
 
-puts "hohga_bias: OUT at 0.82 V, IBIAS 20 uA, tt, VDD 3.3 V"
+puts "hohga_bias: NG into a 31-finger M_e1 at 0.82 V, IBIAS 20 uA, tt, VDD 3.3 V"
 puts [format "%6s  %9s  %12s  %9s  %12s  %9s" "T (C)" "I_out uA" "fit T^$exponent" "error" "I_VDD uA" "VDD-IBIAS"]
 foreach {temp values} $points ratio $ratios {
     set fit [expr {$scale*pow(($temp + 273.15)/300.15, $exponent)}]
@@ -225,12 +228,12 @@ puts [format "mismatch, %d samples at tt, 27 C: mean %s uA, sigma %s uA (%.2f%%)
     [microamps [dict get $spread high]] [expr {100*[dict get $spread worst]/[dict get $spread mean]}]]
 if {$split} {
     foreach {group pattern} {
-        "delta-VBE unit npn" {^xqptat_unit$}
-        "delta-VBE eight npn" {^xqptat_eight_}
-        "divider npn at IBIAS (8)" {^xqloop_bias_}
-        "divider npn at I_P (8)" {^xqloop_ptat_}
-        "divider npn at I_N (8)" {^xqloop_difference_}
-        "divider npn at I_out/36 (8)" {^xqloop_out_}
+        "delta-VBE unit npn (4)" {^xqptat_unit}
+        "delta-VBE eight npn (32)" {^xqptat_eight_}
+        "divider npn at IBIAS (16)" {^xqloop_bias_}
+        "divider npn at I_P (16)" {^xqloop_ptat_}
+        "divider npn at I_N (16)" {^xqloop_difference_}
+        "divider npn at I_out/31 (16)" {^xqloop_out_}
         "VBE npn" {^xqvbe$}
         "rail npn" {^xqrail_}
         "MOS" {^x[mn]}

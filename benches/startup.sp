@@ -1,9 +1,14 @@
 * hohga startup: VDD ramped from 0 in 1 us and in 10 ms with IBIAS present; IC2 and Q1's emitter current against their DC values
 .param vdd=3.3
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-ibias ibias 0 20u
+* The chip's bias generator is a mirror that cannot pull IBIAS below VSS, so the sink loses its
+* current over its first 0.1 V; an ideal 20 uA would drive the pin to -1.2 V while VDD is near zero.
+bibias ibias 0 i=20u*(1 - exp(-max(v(ibias), 0)/0.1))
 xdut p vdd 0 ibias hohga_core
 .include nodeset.inc
+* Trapezoidal integration stops on the replica diodes of the C1 clamp with VDD near 0.66 V in the slow
+* ramp (timestep too small); Gear's does not.
+.option method=gear
 .control
 save v(vdd) @q.xdut.xq2.qnpn13g2[ic] @q.xdut.xq1.qnpn13g2[ie]
 op

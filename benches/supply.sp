@@ -1,4 +1,4 @@
-* hohga supply: supply current and HBT collector-emitter voltages at the fixed bias
+* hohga supply: supply current, HBT collector-emitter voltages and Q1's base-collector voltage at the fixed bias
 .param vdd=3.3
 vdd vdd 0 {vdd}
 ibias ibias 0 20u
@@ -7,21 +7,26 @@ xdut p vdd 0 ibias hohga_core
 .control
 op
 let idd_max_ma = -i(vdd)*1e3
+
+* the gyrator, then the reference's HBTs whose collectors are not on their bases
 let vce_q2 = v(p)
 let vce_q1 = v(xdut.c1) - v(xdut.b2)
-let vce_d1 = v(xdut.cl1) - v(xdut.cl2)
-let vce_d2 = v(xdut.cl2)
-let vbc_q1 = v(xdut.b1) - v(xdut.c1)
+let vce_ptat_eight = v(xdut.xbias.ptat_collector) - v(xdut.xbias.ptat_emitter)
+let vce_vbe = v(xdut.xbias.vbe_collector)
+let vce_loop_bias = v(xdut.xbias.loop_collector)
+let vce_loop_ptat = v(xdut.xbias.rail) - v(xdut.xbias.loop_ptat)
+let vce_loop_difference = v(xdut.xbias.rail) - v(xdut.xbias.loop_difference)
+let vce_loop_out = v(xdut.xbias.loop_out_collector)
+let vce_rail = v(xdut.xbias.rail) - v(xdut.xbias.rail_middle)
+let vce_replica = v(xdut.xbias.rep_diode) - v(xdut.xbias.rep_mid)
+
 let vce_max_v = vce_q2
-if vce_q1 > vce_max_v
-  let vce_max_v = vce_q1
+foreach name vce_q1 vce_ptat_eight vce_vbe vce_loop_bias vce_loop_ptat vce_loop_difference vce_loop_out vce_rail vce_replica
+  if $name > vce_max_v
+    let vce_max_v = $name
+  end
 end
-if vce_d1 > vce_max_v
-  let vce_max_v = vce_d1
-end
-if vce_d2 > vce_max_v
-  let vce_max_v = vce_d2
-end
-print idd_max_ma vce_q1 vce_q2 vce_d1 vce_d2 vce_max_v vbc_q1
+let vcb_q1_v = v(xdut.c1) - v(xdut.b1)
+print idd_max_ma vce_q1 vce_q2 vce_loop_ptat vce_loop_difference vce_replica vce_max_v vcb_q1_v
 .endc
 .end

@@ -16,10 +16,10 @@ set hohga_core(rf2_l) 27.97e-6
 set hohga_core(rs_count) 2
 set hohga_core(rs_w) 0.50e-6
 set hohga_core(rs_l) 13.52e-6
-set hohga_core(me1_w) 84.00e-6
-set hohga_core(me1_ng) 21
-set hohga_core(mfeed_w) 104.00e-6
-set hohga_core(mfeed_ng) 26
+set hohga_core(me1_w) 124.00e-6
+set hohga_core(me1_ng) 31
+set hohga_core(mfeed_w) 272.00e-6
+set hohga_core(mfeed_ng) 34
 set hohga_core(mish_w) 6.53e-6
 
 # what the nodal solve predicts for these values at tt, without the strap estimates

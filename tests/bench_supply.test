@@ -16,13 +16,13 @@ test supply-q2-highest {Q2 has the highest VCE, 1.2 V at P} -body {
     list [near [dict get $v idd_max_ma] $idd 1e-4] [near [dict get $v vce_max_v] 1.2 1e-6]
 } -result {1 1}
 
-test supply-d1-highest {the upper clamp diode has the highest VCE, 1.85 V - 0.85 V} -body {
-    set v [run_bench supply supply_d1_high]
-    near [dict get $v vce_max_v] 1.0 1e-6
-} -result 1
+test supply-bias-highest {an HBT of the reference has the highest VCE, 1.6 V - 0.35 V} -body {
+    set v [run_bench supply supply_bias_high]
+    list [near [dict get $v vce_max_v] 1.25 1e-6] [near [dict get $v vcb_q1_v] 0.1 1e-6]
+} -result {1 1}
 
-test supply-missing-node {a cell without the clamp nodes fails} -body {
-    run_bench supply supply_no_clamp
+test supply-missing-node {a cell without the reference's nodes fails} -body {
+    run_bench supply supply_no_bias
 } -returnCodes error -match glob -result {ngspice:*}
 
 cleanupTests

@@ -10,7 +10,7 @@ T {@name  @model
 w=@w l=@l ng=@ng m=@m} 435 -1092 0 0 0.2 0.2 {name=nptat_cascode layer=13}
 T {rptat_1 to 4
 @model w=@w l=@l} 1220 -680 0 0 0.25 0.25 {name=rptat_1}
-T {qptat_eight_1 to 8
+T {qptat_eight_1 to 8, 4 units each
 @model Nx=@Nx} 600 -770 0 0 0.25 0.25 {name=qptat_eight_1}
 T {@name  @model
 w=@w l=@l ng=@ng m=@m} 1535 -1092 0 0 0.2 0.2 {name=nvbe_cascode layer=13}
@@ -26,13 +26,13 @@ T {@name  @model
 w=@w l=@l ng=@ng m=@m} 2735 -1092 0 0 0.2 0.2 {name=nloop_cascode layer=13}
 T {@name  @model
 w=@w l=@l ng=@ng m=@m} 5685 -1092 0 0 0.2 0.2 {name=nloop_out_cascode layer=13}
-T {qloop_ptat_1 to 8
+T {qloop_ptat_1 to 8, 2 units each
 @model Nx=@Nx} 3100 -1105 0 0 0.25 0.25 {name=qloop_ptat_1}
-T {qloop_bias_1 to 8
+T {qloop_bias_1 to 8, 2 units each
 @model Nx=@Nx} 3100 -705 0 0 0.25 0.25 {name=qloop_bias_1}
-T {qloop_difference_1 to 8
+T {qloop_difference_1 to 8, 2 units each
 @model Nx=@Nx} 4950 -1105 0 0 0.25 0.25 {name=qloop_difference_1}
-T {qloop_out_1 to 8
+T {qloop_out_1 to 8, 2 units each
 @model Nx=@Nx} 4950 -705 0 0 0.25 0.25 {name=qloop_out_1}
 T {hohga_bias: IC1 reference} -300 -1900 0 0 0.6 0.6 {}
 T {I_P = dVBE/R, I_N = VBE/(5 R) - I_P, I_out = 36 IBIAS I_P/I_N} -300 -1800 0 0 0.4 0.4 {}
@@ -90,8 +90,6 @@ N 5170 -350 5270 -350 {}
 N 5270 -350 5370 -350 {}
 N 5370 -350 5470 -350 {}
 N 5470 -350 5870 -350 {}
-N 5870 -350 6070 -350 {}
-N 6070 -350 6250 -350 {}
 N -80 -1500 -80 -1530 {}
 N -80 -1530 -80 -1600 {}
 N -120 -1500 -120 -1360 {}
@@ -486,17 +484,12 @@ N 5830 -1500 5830 -1390 {}
 N 5870 -450 5870 -420 {}
 N 5870 -420 5870 -350 {}
 N 5830 -450 5830 -510 {}
-N 6070 -450 6070 -420 {}
-N 6070 -420 6070 -350 {}
-N 6030 -450 6030 -510 {}
 N 5670 -1470 5670 -1390 {}
 N 5670 -1390 5670 -1180 {}
 N 5670 -1180 5670 -1130 {}
 N 5870 -1470 5870 -680 {}
 N 5870 -680 5870 -510 {}
 N 5870 -510 5870 -480 {}
-N 6070 -480 6070 -600 {}
-N 6070 -600 6250 -600 {}
 N 4090 -1500 4090 -1530 {}
 N 4090 -1530 4090 -1600 {}
 N 4050 -1500 4050 -1360 {}
@@ -534,7 +527,6 @@ N 4450 -510 4610 -510 {}
 N 5630 -1390 5670 -1390 {}
 N 5670 -1390 5830 -1390 {}
 N 5830 -510 5870 -510 {}
-N 5870 -510 6030 -510 {}
 C {iopin.sym} -300 -1600 0 1 {name=l1 lab=VDD}
 C {iopin.sym} -300 -350 0 1 {name=l2 lab=VSS}
 C {iopin.sym} -300 -1360 0 1 {name=l3 lab=IBIAS}
@@ -546,7 +538,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=x
 }
-C {iopin.sym} 6250 -600 0 0 {name=l58 lab=OUT}
+C {iopin.sym} 5870 -680 0 0 {name=l58 lab=NG}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -1500 0 0 {name=mvbe_feed
 l=4u
 w=8u
@@ -596,7 +588,7 @@ model=sg13_hv_nmos
 spiceprefix=x
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 150 -850 0 0 {name=qptat_unit
+C {sg13g2_pr/npn13G2.sym} 150 -850 0 0 {name=qptat_unit[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
@@ -610,49 +602,49 @@ model=sg13_hv_nmos
 spiceprefix=x
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 400 -850 0 0 {name=qptat_eight_1
+C {sg13g2_pr/npn13G2.sym} 400 -850 0 0 {name=qptat_eight_1[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 500 -850 0 0 {name=qptat_eight_2
+C {sg13g2_pr/npn13G2.sym} 500 -850 0 0 {name=qptat_eight_2[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 600 -850 0 0 {name=qptat_eight_3
+C {sg13g2_pr/npn13G2.sym} 600 -850 0 0 {name=qptat_eight_3[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 700 -850 0 0 {name=qptat_eight_4
+C {sg13g2_pr/npn13G2.sym} 700 -850 0 0 {name=qptat_eight_4[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 800 -850 0 0 {name=qptat_eight_5
+C {sg13g2_pr/npn13G2.sym} 800 -850 0 0 {name=qptat_eight_5[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 900 -850 0 0 {name=qptat_eight_6
+C {sg13g2_pr/npn13G2.sym} 900 -850 0 0 {name=qptat_eight_6[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 1000 -850 0 0 {name=qptat_eight_7
+C {sg13g2_pr/npn13G2.sym} 1000 -850 0 0 {name=qptat_eight_7[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 1100 -850 0 0 {name=qptat_eight_8
+C {sg13g2_pr/npn13G2.sym} 1100 -850 0 0 {name=qptat_eight_8[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
@@ -1020,145 +1012,145 @@ l=26e-6
 m=1
 spiceprefix=x
 }
-C {sg13g2_pr/npn13G2.sym} 2900 -750 0 0 {name=qloop_bias_1
+C {sg13g2_pr/npn13G2.sym} 2900 -750 0 0 {name=qloop_bias_1[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3000 -750 0 0 {name=qloop_bias_2
+C {sg13g2_pr/npn13G2.sym} 3000 -750 0 0 {name=qloop_bias_2[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3100 -750 0 0 {name=qloop_bias_3
+C {sg13g2_pr/npn13G2.sym} 3100 -750 0 0 {name=qloop_bias_3[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3200 -750 0 0 {name=qloop_bias_4
+C {sg13g2_pr/npn13G2.sym} 3200 -750 0 0 {name=qloop_bias_4[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3300 -750 0 0 {name=qloop_bias_5
+C {sg13g2_pr/npn13G2.sym} 3300 -750 0 0 {name=qloop_bias_5[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3400 -750 0 0 {name=qloop_bias_6
+C {sg13g2_pr/npn13G2.sym} 3400 -750 0 0 {name=qloop_bias_6[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3500 -750 0 0 {name=qloop_bias_7
+C {sg13g2_pr/npn13G2.sym} 3500 -750 0 0 {name=qloop_bias_7[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3600 -750 0 0 {name=qloop_bias_8
+C {sg13g2_pr/npn13G2.sym} 3600 -750 0 0 {name=qloop_bias_8[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 2900 -1200 0 0 {name=qloop_ptat_1
+C {sg13g2_pr/npn13G2.sym} 2900 -1200 0 0 {name=qloop_ptat_1[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3000 -1200 0 0 {name=qloop_ptat_2
+C {sg13g2_pr/npn13G2.sym} 3000 -1200 0 0 {name=qloop_ptat_2[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3100 -1200 0 0 {name=qloop_ptat_3
+C {sg13g2_pr/npn13G2.sym} 3100 -1200 0 0 {name=qloop_ptat_3[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3200 -1200 0 0 {name=qloop_ptat_4
+C {sg13g2_pr/npn13G2.sym} 3200 -1200 0 0 {name=qloop_ptat_4[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3300 -1200 0 0 {name=qloop_ptat_5
+C {sg13g2_pr/npn13G2.sym} 3300 -1200 0 0 {name=qloop_ptat_5[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3400 -1200 0 0 {name=qloop_ptat_6
+C {sg13g2_pr/npn13G2.sym} 3400 -1200 0 0 {name=qloop_ptat_6[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3500 -1200 0 0 {name=qloop_ptat_7
+C {sg13g2_pr/npn13G2.sym} 3500 -1200 0 0 {name=qloop_ptat_7[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3600 -1200 0 0 {name=qloop_ptat_8
+C {sg13g2_pr/npn13G2.sym} 3600 -1200 0 0 {name=qloop_ptat_8[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 4750 -1200 0 0 {name=qloop_difference_1
+C {sg13g2_pr/npn13G2.sym} 4750 -1200 0 0 {name=qloop_difference_1[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 4850 -1200 0 0 {name=qloop_difference_2
+C {sg13g2_pr/npn13G2.sym} 4850 -1200 0 0 {name=qloop_difference_2[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 4950 -1200 0 0 {name=qloop_difference_3
+C {sg13g2_pr/npn13G2.sym} 4950 -1200 0 0 {name=qloop_difference_3[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5050 -1200 0 0 {name=qloop_difference_4
+C {sg13g2_pr/npn13G2.sym} 5050 -1200 0 0 {name=qloop_difference_4[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5150 -1200 0 0 {name=qloop_difference_5
+C {sg13g2_pr/npn13G2.sym} 5150 -1200 0 0 {name=qloop_difference_5[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5250 -1200 0 0 {name=qloop_difference_6
+C {sg13g2_pr/npn13G2.sym} 5250 -1200 0 0 {name=qloop_difference_6[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5350 -1200 0 0 {name=qloop_difference_7
+C {sg13g2_pr/npn13G2.sym} 5350 -1200 0 0 {name=qloop_difference_7[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5450 -1200 0 0 {name=qloop_difference_8
+C {sg13g2_pr/npn13G2.sym} 5450 -1200 0 0 {name=qloop_difference_8[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
@@ -1173,56 +1165,56 @@ model=sg13_hv_nmos
 spiceprefix=x
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 4750 -750 0 0 {name=qloop_out_1
+C {sg13g2_pr/npn13G2.sym} 4750 -750 0 0 {name=qloop_out_1[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 4850 -750 0 0 {name=qloop_out_2
+C {sg13g2_pr/npn13G2.sym} 4850 -750 0 0 {name=qloop_out_2[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 4950 -750 0 0 {name=qloop_out_3
+C {sg13g2_pr/npn13G2.sym} 4950 -750 0 0 {name=qloop_out_3[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5050 -750 0 0 {name=qloop_out_4
+C {sg13g2_pr/npn13G2.sym} 5050 -750 0 0 {name=qloop_out_4[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5150 -750 0 0 {name=qloop_out_5
+C {sg13g2_pr/npn13G2.sym} 5150 -750 0 0 {name=qloop_out_5[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5250 -750 0 0 {name=qloop_out_6
+C {sg13g2_pr/npn13G2.sym} 5250 -750 0 0 {name=qloop_out_6[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5350 -750 0 0 {name=qloop_out_7
+C {sg13g2_pr/npn13G2.sym} 5350 -750 0 0 {name=qloop_out_7[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5450 -750 0 0 {name=qloop_out_8
+C {sg13g2_pr/npn13G2.sym} 5450 -750 0 0 {name=qloop_out_8[1:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 5650 -1500 0 0 {name=mout_diode
-l=8u
+l=2u
 w=8u
 ng=1
 m=1
@@ -1230,7 +1222,7 @@ model=sg13_hv_pmos
 spiceprefix=x
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 5850 -1500 0 0 {name=mout_copy
-l=8u
+l=2u
 w=8u
 ng=1
 m=1
@@ -1238,18 +1230,10 @@ model=sg13_hv_pmos
 spiceprefix=x
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 5850 -450 0 0 {name=nout_diode
-l=8u
-w=8u
+l=2u
+w=4u
 ng=1
 m=1
-model=sg13_hv_nmos
-spiceprefix=x
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6050 -450 0 0 {name=nout
-l=8u
-w=8u
-ng=1
-m=36
 model=sg13_hv_nmos
 spiceprefix=x
 }
@@ -1329,6 +1313,147 @@ C {lab_wire.sym} 2720 -900 1 0 {name=l52 lab=loop_collector}
 C {lab_wire.sym} 3650 -680 1 0 {name=l53 lab=loop_ptat}
 C {lab_wire.sym} 4650 -680 1 0 {name=l54 lab=loop_difference}
 C {lab_wire.sym} 5670 -900 1 0 {name=l55 lab=loop_out_collector}
-C {lab_wire.sym} 5670 -1180 1 0 {name=l56 lab=loop_out}
-C {lab_wire.sym} 5870 -680 1 0 {name=l57 lab=out_gate}
+C {iopin.sym} 5670 -1180 0 0 {name=l56 lab=PG}
+
 C {lab_wire.sym} 4090 -800 1 0 {name=l59 lab=start}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6400 -1500 0 0 {name=mrep_const
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=x
+}
+C {lab_pin.sym} 6420 -1470 0 1 {name=l901 lab=rep_top}
+C {lab_pin.sym} 6380 -1500 0 0 {name=l902 lab=IBIAS}
+C {lab_pin.sym} 6420 -1530 0 1 {name=l903 lab=VDD}
+C {lab_pin.sym} 6420 -1500 0 1 {name=l904 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6650 -1500 0 0 {name=mrep_follow
+l=2u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=x
+}
+C {lab_pin.sym} 6670 -1470 0 1 {name=l905 lab=rep_top}
+C {lab_pin.sym} 6630 -1500 0 0 {name=l906 lab=PG}
+C {lab_pin.sym} 6670 -1530 0 1 {name=l907 lab=VDD}
+C {lab_pin.sym} 6670 -1500 0 1 {name=l908 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6900 -1500 0 0 {name=mrep_law
+l=2u
+w=16u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=x
+}
+C {lab_pin.sym} 6920 -1470 0 1 {name=l909 lab=rep_diode}
+C {lab_pin.sym} 6880 -1500 0 0 {name=l910 lab=PG}
+C {lab_pin.sym} 6920 -1530 0 1 {name=l911 lab=VDD}
+C {lab_pin.sym} 6920 -1500 0 1 {name=l912 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6500 -1250 0 0 {name=mrep_shift
+l=2u
+w=20u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=x
+}
+C {lab_pin.sym} 6520 -1220 0 1 {name=l913 lab=rep_gate}
+C {lab_pin.sym} 6480 -1250 0 0 {name=l914 lab=rep_gate}
+C {lab_pin.sym} 6520 -1280 0 1 {name=l915 lab=rep_top}
+C {lab_pin.sym} 6520 -1250 0 1 {name=l916 lab=rep_top}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7250 -1250 0 0 {name=msense
+l=2u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=x
+}
+C {lab_pin.sym} 7270 -1220 0 1 {name=l917 lab=shunt_gate}
+C {lab_pin.sym} 7230 -1250 0 0 {name=l918 lab=rep_gate}
+C {lab_pin.sym} 7270 -1280 0 1 {name=l919 lab=C1}
+C {lab_pin.sym} 7270 -1250 0 1 {name=l920 lab=C1}
+C {sg13g2_pr/rppd.sym} 6750 -1150 0 0 {name=rrep[10:0]
+w=1u
+l=10u
+model=rppd
+body=VSS
+spiceprefix=x
+b=0
+m=1
+}
+C {lab_pin.sym} 6750 -1180 0 0 {name=l921 lab=rep_top,rrep[9:0]}
+C {lab_pin.sym} 6750 -1120 0 0 {name=l922 lab=rrep[9:0],rep_diode}
+C {sg13g2_pr/npn13G2.sym} 6950 -1000 0 0 {name=qrep_upper
+model=npn13G2
+spiceprefix=x
+Nx=1
+}
+C {lab_pin.sym} 6970 -1030 0 1 {name=l923 lab=rep_diode}
+C {lab_pin.sym} 6930 -1000 0 0 {name=l924 lab=rep_diode}
+C {lab_pin.sym} 6970 -970 0 1 {name=l925 lab=rep_mid}
+C {lab_pin.sym} 6970 -1000 0 1 {name=l926 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 6950 -850 0 0 {name=qrep_lower
+model=npn13G2
+spiceprefix=x
+Nx=1
+}
+C {lab_pin.sym} 6970 -880 0 1 {name=l927 lab=rep_mid}
+C {lab_pin.sym} 6930 -850 0 0 {name=l928 lab=rep_mid}
+C {lab_pin.sym} 6970 -820 0 1 {name=l929 lab=VSS}
+C {lab_pin.sym} 6970 -850 0 1 {name=l930 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 -850 0 0 {name=nrep_sink
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=x
+}
+C {lab_pin.sym} 6520 -880 0 1 {name=l931 lab=rep_gate}
+C {lab_pin.sym} 6480 -850 0 0 {name=l932 lab=NG}
+C {lab_pin.sym} 6520 -820 0 1 {name=l933 lab=VSS}
+C {lab_pin.sym} 6520 -850 0 1 {name=l934 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7250 -850 0 0 {name=nshunt_diode
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=x
+}
+C {lab_pin.sym} 7270 -880 0 1 {name=l935 lab=shunt_gate}
+C {lab_pin.sym} 7230 -850 0 0 {name=l936 lab=shunt_gate}
+C {lab_pin.sym} 7270 -820 0 1 {name=l937 lab=VSS}
+C {lab_pin.sym} 7270 -850 0 1 {name=l938 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7450 -850 0 0 {name=nshunt
+l=1u
+w=10u
+ng=5
+m=1
+model=sg13_hv_nmos
+spiceprefix=x
+}
+C {lab_pin.sym} 7470 -880 0 1 {name=l939 lab=C1}
+C {lab_pin.sym} 7430 -850 0 0 {name=l940 lab=shunt_gate}
+C {lab_pin.sym} 7470 -820 0 1 {name=l941 lab=VSS}
+C {lab_pin.sym} 7470 -850 0 1 {name=l942 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 7650 -850 0 0 {name=cc1
+model=cap_cmim
+w=73e-6
+l=73e-6
+m=1
+spiceprefix=x
+}
+C {lab_pin.sym} 7650 -880 0 0 {name=l943 lab=C1}
+C {lab_pin.sym} 7650 -820 0 0 {name=l944 lab=VSS}
+C {iopin.sym} 7650 -1000 0 0 {name=l990 lab=C1}
+T {C1 feed and clamp: the core's M_feed feeds C1 from PG; the shunt nshunt takes what Q1 and the
+IC1 array leave, under a gate loop (msense against mrep_shift) that holds V(C1) at rep_top, which is
+a replica of V(B1) (qrep_upper, qrep_lower on a copy of the law current) plus the drop of a constant
+current in rrep; cc1 holds C1 at RF} 6350 -1750 0 0 0.3 0.3 {}
+T {rrep[10:0]
+rppd w=1u l=10u} 6790 -1170 0 0 0.2 0.2 {}

@@ -14,14 +14,20 @@ L 4 -80 60 -80 -60 {}
 L 4 -100 -40 -80 -40 {}
 L 4 -100 0 -80 0 {}
 L 4 -100 40 -80 40 {}
+L 4 80 -40 100 -40 {}
 L 4 80 0 100 0 {}
+L 4 80 40 100 40 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=VDD dir=inout}
 B 5 -102.5 37.5 -97.5 42.5 {name=VSS dir=inout}
 B 5 -102.5 -2.5 -97.5 2.5 {name=IBIAS dir=inout}
-B 5 97.5 -2.5 102.5 2.5 {name=OUT dir=inout}
+B 5 97.5 -42.5 102.5 -37.5 {name=PG dir=inout}
+B 5 97.5 -2.5 102.5 2.5 {name=NG dir=inout}
+B 5 97.5 37.5 102.5 42.5 {name=C1 dir=inout}
 T {VDD} -75 -45 0 0 0.2 0.2 {}
 T {VSS} -75 35 0 0 0.2 0.2 {}
 T {IBIAS} -75 -5 0 0 0.2 0.2 {}
-T {OUT} 65 -5 0 1 0.2 0.2 {}
+T {PG} 65 -45 0 1 0.2 0.2 {}
+T {NG} 65 -5 0 1 0.2 0.2 {}
+T {C1} 65 35 0 1 0.2 0.2 {}
 T {@symname} -40 -80 0 0 0.25 0.25 {}
 T {@name} -40 65 0 0 0.2 0.2 {}

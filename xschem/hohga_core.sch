@@ -15,9 +15,6 @@ body B2} 98 -232 0 0 0.2 0.2 {name=Rf2[35:1] layer=13}
 T {@name  rsil
 w/l=@w / @l
 body B2} 398 -22 0 0 0.2 0.2 {name=Rs[1] layer=13}
-T {@name  rppd
-w/l=@w / @l
-body VSS} 998 -162 0 0 0.2 0.2 {name=Rcl layer=13}
 T {hohga_core: gyrator active inductor core} -1100 -1160 0 0 0.6 0.6 {}
 T {Sizes written as tcleval() are read from tcl/hohga_core_values.tcl, which bin/hohga design and retune write.
 The segment counts in the names of Rf1, Rf2 and Rs must match rf1_count, rf2_count and rs_count there.
@@ -137,23 +134,6 @@ N 780 -890 780 -200 {}
 N 780 -200 780 30 {}
 N 780 -200 880 -200 {}
 N 880 -200 980 -200 {}
-N 980 -200 980 -170 {}
-N 980 -110 980 -80 {}
-N 980 -80 980 -50 {}
-N 980 -80 950 -80 {}
-N 950 -80 920 -80 {}
-N 920 -80 920 -20 {}
-N 920 -20 940 -20 {}
-N 980 -20 1080 -20 {}
-N 1080 -20 1080 480 {}
-N 980 10 980 60 {}
-N 980 60 980 90 {}
-N 980 60 950 60 {}
-N 950 60 920 60 {}
-N 920 60 920 120 {}
-N 920 120 940 120 {}
-N 980 120 980 150 {}
-N 980 150 980 480 {}
 N -980 -920 -980 -950 {}
 N -840 -920 -840 -950 {}
 N -640 -920 -640 -950 {}
@@ -200,7 +180,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 -920 0 0 {name=M_feed
-l=1u
+l=2u
 w="tcleval([format %gu [expr $::hohga_core(mfeed_w)*1e6]])"
 ng="tcleval($::hohga_core(mfeed_ng))"
 m=1
@@ -241,7 +221,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -40 420 0 0 {name=M_e1
-l=1u
+l=2u
 w="tcleval([format %gu [expr $::hohga_core(me1_w)*1e6]])"
 ng="tcleval($::hohga_core(me1_ng))"
 m=1
@@ -257,26 +237,6 @@ C {sg13g2_pr/npn13G2.sym} -360 260 0 1 {name=Q2
 model=npn13G2
 spiceprefix=X
 Nx=10
-}
-C {sg13g2_pr/rppd.sym} 980 -140 0 1 {name=Rcl
-w=0.5e-6
-l=2e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-hide_texts=true
-}
-C {sg13g2_pr/npn13G2.sym} 960 -20 0 0 {name=D1
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {sg13g2_pr/npn13G2.sym} 960 120 0 0 {name=D2
-model=npn13G2
-spiceprefix=X
-Nx=1
 }
 C {sg13g2_pr/cap_cmim.sym} 620 160 0 0 {name=Cb1
 model=cap_cmim
@@ -379,7 +339,7 @@ hide_texts=true
 C {lab_wire.sym} -840 -300 1 0 {name=l1 lab=NREF}
 C {lab_wire.sym} -640 -300 1 0 {name=l2 lab=CASP}
 C {lab_pin.sym} 500 -920 0 0 {name=l3 lab=IBIAS}
-C {lab_pin.sym} 740 -920 0 0 {name=l4 lab=IBIAS}
+C {lab_pin.sym} 740 -920 0 0 {name=l4 lab=PG}
 C {lab_pin.sym} -420 -920 0 0 {name=l5 lab=IBIAS}
 C {lab_pin.sym} -420 -760 0 0 {name=l6 lab=CASP}
 C {lab_pin.sym} -340 -760 0 1 {name=l7 lab=VDD}
@@ -391,15 +351,13 @@ C {lab_pin.sym} 80 -280 0 0 {name=l12 lab=RF2N[35]}
 C {lab_pin.sym} 80 -240 0 0 {name=l13 lab=RF2N[35:1]}
 C {lab_pin.sym} 80 -180 0 0 {name=l14 lab=RF2N[34:0]}
 C {lab_pin.sym} 80 -140 0 0 {name=l15 lab=RF2N[0]}
-C {lab_pin.sym} -60 420 0 0 {name=l16 lab=NREF}
+C {lab_pin.sym} -60 420 0 0 {name=l16 lab=NG}
 C {lab_wire.sym} -380 -810 1 0 {name=l17 lab=MID}
 C {lab_wire.sym} 40 -380 0 0 {name=l18 lab=N1}
 C {lab_wire.sym} 330 -60 0 0 {name=l19 lab=N2}
 C {lab_wire.sym} 460 60 0 0 {name=l20 lab=B1}
 C {lab_wire.sym} 450 260 0 0 {name=l21 lab=B2}
 C {lab_wire.sym} 880 -200 0 0 {name=l22 lab=C1}
-C {lab_wire.sym} 950 -80 0 0 {name=l23 lab=CL1}
-C {lab_wire.sym} 950 60 0 0 {name=l24 lab=CL2}
 C {sg13g2_pr/rsil.sym} 380 90 0 0 {name=Rs[0]
 w="tcleval($::hohga_core(rs_w))"
 l="tcleval($::hohga_core(rs_l))"
@@ -412,3 +370,25 @@ hide_texts=true
 }
 C {lab_pin.sym} 380 30 0 0 {name=l90 lab=RSN}
 C {lab_pin.sym} 380 120 0 0 {name=l91 lab=RSN}
+C {hohga_bias.sym} 1300 -100 0 0 {name=Xbias}
+C {lab_pin.sym} 1200 -140 0 0 {name=l90 lab=VDD}
+C {lab_pin.sym} 1200 -100 0 0 {name=l91 lab=IB1}
+C {lab_pin.sym} 1200 -60 0 0 {name=l92 lab=VSS}
+C {lab_pin.sym} 1400 -140 0 1 {name=l93 lab=PG}
+C {lab_pin.sym} 1400 -100 0 1 {name=l94 lab=NG}
+C {lab_pin.sym} 1400 -60 0 1 {name=l95 lab=C1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 120 0 0 {name=MNB
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 90 0 1 {name=l96 lab=IB1}
+C {lab_pin.sym} 1280 120 0 0 {name=l97 lab=NREF}
+C {lab_pin.sym} 1320 150 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 1320 120 0 1 {name=l99 lab=VSS}
+T {IC1 reference, C1 feed and clamp (hohga_bias):
+M_e1 sinks Q1's emitter current from the gate line NG,
+M_feed feeds C1 from PG; MNB sinks the cell's 20 uA} 1150 -320 0 0 0.3 0.3 {}

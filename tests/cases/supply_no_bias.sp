@@ -1,4 +1,4 @@
-* stand-in for hohga_core without the clamp nodes, which the deck must not pass over
+* stand-in for hohga_core without the reference's nodes, which the deck must not pass over
 .subckt hohga_core P VDD VSS IBIAS
 rload VDD VSS 1k
 rb VDD IBIAS 10k
