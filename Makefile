@@ -3,7 +3,7 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-CELLS := hohga_core
+CELLS := hohga_core hohga_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1; source $(abspath tcl/hohga_core_values.tcl)'
@@ -24,9 +24,11 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc tcl/hohga_core_
 	@test -s $@
 	@if grep -n '=?' $@; then rm -f $@; echo "$@: a size has no value in the values file" >&2; exit 1; fi
 
-# no layout yet, so not in CELLS; no values file
-netlists: build/netlist/hohga_bias.spice
+# the core's netlist holds hohga_bias's subcircuit, and its layout places hohga_bias's GDS
+build/netlist/hohga_core.spice: xschem/hohga_bias.sch xschem/hohga_bias.sym
+build/gds/hohga_core.gds: build/gds/hohga_bias.gds
 
+# no values file
 build/netlist/hohga_bias.spice: xschem/hohga_bias.sch xschem/hohga_bias.sym xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
@@ -39,7 +41,7 @@ svg: xschem/hohga_core.sch xschem/hohga_core.sym xschem/xschemrc tcl/hohga_core_
 	@rm -f build/svg/hohga_core.svg
 	xschem -q -x --rcfile xschem/xschemrc \
 	  --tcl 'set undo_type memory; set dark_colorscheme 0; source $(abspath tcl/hohga_core_values.tcl)' \
-	  --command 'xschem line_width 1.2; xschem print svg $(abspath build/svg/hohga_core.svg) 2380 1860 -1200 -1220 1180 640; exit' \
+	  --command 'xschem line_width 1.2; xschem print svg $(abspath build/svg/hohga_core.svg) 2720 1860 -1200 -1220 1520 640; exit' \
 	  xschem/hohga_core.sch
 	@test -s build/svg/hohga_core.svg
 	cp build/svg/hohga_core.svg doc/hohga_core.svg
@@ -49,7 +51,7 @@ svg-bias: xschem/hohga_bias.sch xschem/hohga_bias.sym xschem/xschemrc
 	@mkdir -p build/svg $(HOME)/.xschem
 	@rm -f build/svg/hohga_bias.svg
 	xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0' \
-	  --command 'xschem line_width 1.2; xschem print svg $(abspath build/svg/hohga_bias.svg) 6750 1700 -400 -2000 6350 -300; exit' \
+	  --command 'xschem line_width 1.2; xschem print svg $(abspath build/svg/hohga_bias.svg) 8200 1700 -400 -2000 7800 -300; exit' \
 	  xschem/hohga_bias.sch
 	@test -s build/svg/hohga_bias.svg
 	cp build/svg/hohga_bias.svg doc/hohga_bias.svg

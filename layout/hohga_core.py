@@ -1,9 +1,10 @@
 """Layout of hohga_core, the gyrator active inductor, with every size read from its netlist.
 
-Three bands from the bottom up: the PMOS mirrors in one VDD NWell with Cb2 above them; the NMOS row,
-the HBTs and Cb1 over the clamp diodes; then Cf2 over the string of Rs and Rf2, and Cf1 over that of
-Rf1, both strings in one NWell tied to B2.
-Run as klayout -zz -r hohga_core.py -rd netlist=X.spice -rd output=Y.gds.
+Three bands from the bottom up: the PMOS mirrors and the feed in one VDD NWell with Cb2 above them;
+the two NMOS rows, the HBTs and Cb1; then Cf2 over the string of Rs and Rf2, and Cf1 over that of
+Rf1, both strings in one NWell tied to B2. The bias cell hohga_bias stands to the right.
+Run as klayout -zz -r hohga_core.py -rd netlist=X.spice -rd output=Y.gds; hohga_bias.gds must stand
+beside Y.gds.
 """
 
 import os
@@ -13,20 +14,26 @@ import pya
 
 sys.dont_write_bytecode = True  # keep layout/ free of __pycache__
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import CUTS, Sheet, contacts, ends, gate_bar, joint, read_subckt, snap, snap_box, strap, string, tie  # noqa: E402
+from draw import (CUTS, LAYERS, METALS, TEXT, Sheet, contacts, ends, gate_bar, joint, read_subckt, snap, snap_box,  # noqa: E402
+                  strap, string, tie)
 
 CELL = "hohga_core"
 MOST_FINGERS = 30
 DEVICE_GAP = 1.0
+FEED_GAP = 1.1
+NMOS_GAP = 1.0
 PLATE_GAP = 0.7
 RSIL_PITCH = 0.68
-RING_GAP = 0.8
 TRANS_TO_WELL = 1.21
 PLATE_SPACE = 0.25
 EMITTER_SPACE = 0.22
 C1_LANE = 0.25
 B1_ISLAND = 3.6
 B2_ISLAND = 6.0
+EMITTER_TO_PLATE = 1.725
+WIDE_TRACK = 1.5
+TRACK = 0.6
+TRACK_SPACE = 0.5
 
 devices = read_subckt(netlist, CELL)  # noqa: F821 (set by -rd)
 
@@ -75,6 +82,19 @@ def pcell(name):
 
 def mos(name, x, y, pieces=1):
     return sheet.place(pcell(name), x, y, **mos_params(name, pieces))
+
+
+def halves(name):
+    """Finger counts of the two rows that a wide device is folded into, the larger first."""
+    fingers = devices[name].count("ng")
+    return fingers - fingers // 2, fingers // 2
+
+
+def row_part(name, fingers, x, y):
+    """One row of a folded device: fingers of the netlist's finger width."""
+    device = devices[name]
+    width = snap(device.um("w") / device.count("ng") * fingers)
+    return sheet.place(pcell(name), x, y, w="%gu" % width, l="%gu" % device.um("l"), ng=fingers)
 
 
 def activ_size(name, pieces=1):
@@ -181,22 +201,44 @@ def field(name, lower, upper, area):
     return count
 
 
-# HBT row, left to right: D1 and D2 under Cb1, Q1, Q2 over the NMOS row
+def subckt_ports(path, name):
+    """Port names of .subckt name in a SPICE file, in order."""
+    for line in open(path):
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return words[2:]
+    raise ValueError("no .subckt %s in %s" % (name, path))
 
-hbt_x, edge = {}, 0.2
-for name, gap in (("XD1", 0.0), ("XD2", RING_GAP)):
-    left, right = ring_span(name)
-    hbt_x[name] = snap(edge + gap - left)
-    edge = hbt_x[name] + right
 
-# Q1 and Q2 leave room for the via stacks of B1 (between the Cb1 plate and Q1) and of B2 (between
-# the two HBTs), each one bar width plus its Metal2 space clear of the emitter bars.
-cb1_side = snap(devices["XCb1"].um("w") + 1.2)
-b1_island_left = snap(cb1_side + PLATE_SPACE)
-q1_emitter_left, q1_emitter_right = emitter_span("XQ1")
-q2_emitter_left = emitter_span("XQ2")[0]
-hbt_x["XQ1"] = snap(max(edge + RING_GAP - ring_span("XQ1")[0], b1_island_left + B1_ISLAND + EMITTER_SPACE - q1_emitter_left))
-hbt_x["XQ2"] = snap(hbt_x["XQ1"] + q1_emitter_right + C1_LANE + B2_ISLAND + EMITTER_SPACE - q2_emitter_left)
+def import_cell(path, name):
+    """Copy the top cell of a GDS file, with its subcells, into the sheet as cell name. Returns the cell
+    and {label: (metal, box)} of its top-level labels, each with the merged drawn metal under it."""
+    source = pya.Layout()
+    source.read(path)
+    top = source.top_cell()
+    if top.name != name:
+        raise ValueError("%s holds %s, not %s" % (path, top.name, name))
+    metals = {LAYERS[metal][0]: metal for metal in METALS}
+    trunks = {}
+    for index in source.layer_indexes():
+        info = source.get_info(index)
+        if info.datatype != TEXT or info.layer not in metals:
+            continue
+        drawn = pya.Region(top.begin_shapes_rec(source.layer(info.layer, LAYERS[metals[info.layer]][1]))).merged()
+        for shape in top.shapes(index).each():
+            if not shape.is_text():
+                continue
+            point = shape.text.trans.disp.to_p()
+            under = [polygon for polygon in drawn.each() if polygon.inside(point)]
+            if len(under) != 1 or not under[0].is_box():
+                raise ValueError("label %s of %s is on no plain %s rectangle" % (shape.text.string, name, metals[info.layer]))
+            trunks[shape.text.string] = (metals[info.layer], under[0].bbox().to_dtype(source.dbu))
+    cell = sheet.layout.create_cell(name)
+    if cell.name != name:
+        raise ValueError("the sheet already holds a cell %s" % name)
+    cell.copy_tree(top)
+    return cell, trunks
+
 
 # PMOS array: rows of XM_c2 on the left and its cascode XM_c2c on the right
 
@@ -225,6 +267,22 @@ for row in range(rows):
     casp_straps.append(gate_bar(sheet, cascode))
 array_right = active(cascodes[0]).right
 
+# HBT row, left to right: Cb1, Q1, Q2 over the NMOS rows. Q2's emitter bar starts EMITTER_TO_PLATE
+# left of Cb2's plate, the place that the B2 strap to Cb2 and the VSS field into its plate were sized
+# for. Q1 and Cb1 close up on its left with room for the via stacks of B2 (between the two HBTs) and
+# of B1 (between the Cb1 plate and Q1), each one bar width plus its Metal2 space clear of the bars.
+hbt_x = {}
+cb1_side = snap(devices["XCb1"].um("w") + 1.2)
+cb2_side = snap(devices["XCb2"].um("w") + 1.2)
+well_right = snap(array_right + 1.5)
+q1_emitter_left, q1_emitter_right = emitter_span("XQ1")
+q2_emitter_left = emitter_span("XQ2")[0]
+hbt_x["XQ2"] = snap(well_right - cb2_side - EMITTER_TO_PLATE - q2_emitter_left)
+hbt_x["XQ1"] = snap(hbt_x["XQ2"] + q2_emitter_left - EMITTER_SPACE - B2_ISLAND - C1_LANE - q1_emitter_right)
+cb1_left = snap(hbt_x["XQ1"] + q1_emitter_left - EMITTER_SPACE - B1_ISLAND - PLATE_SPACE - cb1_side)
+if cb1_left < 0:
+    raise ValueError("Cb2 stands too far left for Q1, Q2 and Cb1")
+
 ibias_x = -1.05
 casp_x = snap(array_right + 0.9)
 for strap_box in ibias_straps:
@@ -232,15 +290,22 @@ for strap_box in ibias_straps:
 for strap_box in casp_straps:
     rect("Metal1", strap_box.left, strap_box.bottom, casp_x, strap_box.top)
 
-# bias row, every device hanging from one top edge: ish, feed, REF, PN, and CAS at the right end
-bias_names = ["XM_ish", "XM_feed", "XMREF", "XMPN"]
-bias_top = snap(rows * pitch + max(height(name) for name in bias_names + ["XMCAS"]))
-bias_row, x = {}, 0.0
-for name in bias_names:
-    bias_row[name] = mos(name, x, bias_top - height(name))
-    x = active(bias_row[name]).right + DEVICE_GAP
-bias_row["XMCAS"] = mos("XMCAS", array_right - activ_size("XMCAS")[0], bias_top - height("XMCAS"))
-ish, feed, ref, pn, cas = (bias_row[name] for name in bias_names + ["XMCAS"])
+# bias band: ish, the upper feed row, REF, PN, and CAS at the right end hang from one top edge; the
+# lower feed row sits under the upper one with the PG bar between them
+feed_fingers = halves("XM_feed")
+feed_height = height("XM_feed")
+mirror_top = active(mirrors[-1]).top
+feed_low_y = snap(mirror_top + 2.4)
+bias_top = snap(feed_low_y + 2 * feed_height + FEED_GAP)
+ish = mos("XM_ish", 0, bias_top - height("XM_ish"))
+feed_x = active(ish).right + DEVICE_GAP
+feed = row_part("XM_feed", feed_fingers[0], feed_x, bias_top - feed_height)
+feed_low = row_part("XM_feed", feed_fingers[1], feed_x, feed_low_y)
+ref = mos("XMREF", active(feed).right + DEVICE_GAP, bias_top - height("XMREF"))
+pn = mos("XMPN", active(ref).right + DEVICE_GAP, bias_top - height("XMPN"))
+cas = mos("XMCAS", array_right - activ_size("XMCAS")[0], bias_top - height("XMCAS"))
+if active(pn).right + DEVICE_GAP > active(cas).left:
+    raise ValueError("the bias row runs into XMCAS")
 bias_lower, bias_upper, bias_lower_cuts, bias_upper_cuts = buses(box(0, bias_top - finger, 1, bias_top))
 
 via_columns(ish, lambda n: "upper" if n % 2 == 0 else "lower", bias_lower_cuts, bias_upper_cuts)
@@ -254,7 +319,13 @@ for drain in (ish_drain, pn_drain):
     rect("Metal2", drain.center().x - 0.5, bias_lower[0], drain.center().x + 0.5, bias_lower[1])
 rect("Metal2", active(feed).left - 0.1, bias_lower[0], active(feed).right + 0.1, bias_lower[1])
 
-bias_straps = [gate_bar(sheet, inst) for inst in (ish, feed, ref, pn)]
+# lower feed row: VDD on its lower bus, C1 on its upper one
+feed_vdd, feed_c1, feed_vdd_cuts, feed_c1_cuts = buses(active(feed_low))
+via_columns(feed_low, lambda n: "lower" if n % 2 == 0 else "upper", feed_vdd_cuts, feed_c1_cuts)
+for bus in (feed_vdd, feed_c1):
+    rect("Metal2", active(feed_low).left - 0.1, bus[0], active(feed_low).right + 0.1, bus[1])
+
+bias_straps = [gate_bar(sheet, inst) for inst in (ish, ref, pn)]
 bias_strap = rect("Metal1", ibias_x, bias_straps[0].bottom, bias_straps[-1].right, bias_straps[0].top)
 ref_drain = strips(ref)[1]
 rect("Metal1", ref_drain.left, ref_drain.top - 0.05, ref_drain.right, bias_strap.top)
@@ -266,28 +337,40 @@ rect("Metal1", cas_drain.left, cas_drain.top - 0.05, cas_drain.right, cas_strap.
 vbar("Metal1", ibias_x - 0.15, ibias_straps[0].bottom, bias_strap.top, 0.3)
 label("Metal1", "IBIAS", box(ibias_x - 0.3, ibias_straps[0].top, ibias_x, ibias_straps[0].top + 1.0))
 
-# well, implant, thick oxide and the VDD ties above and below
-rect("ThickGateOx", -0.62, -0.62, array_right + 0.62, bias_top + 0.62)
-rect("pSD", -0.18, -0.4, array_right + 0.18, bias_top + 0.5)
+# PG: the gate bars of both feed rows, their poly kept apart by FEED_GAP, meet in one Metal1 run out
+# to the right under REF and PN
+pg_upper = gate_bar(sheet, feed, above=False)
+pg_lower = gate_bar(sheet, feed_low)
+pg_end = snap(casp_x - 0.5)
+pg_run = rect("Metal1", min(pg_lower.left, pg_upper.left), pg_lower.bottom, pg_end, pg_upper.top)
+
+# well, implant, thick oxide and the VDD ties above, below and between the mirrors and the feed,
+# the middle one for the 20 um of LU.a
+for bottom, top in ((0, mirror_top), (feed_low_y, bias_top)):
+    rect("ThickGateOx", -0.62, bottom - 0.62, array_right + 0.62, top + 0.62)
+    rect("pSD", -0.18, bottom - 0.4, array_right + 0.18, top + 0.5)
 bottom_tie = tie(sheet, box(-0.3, -1.4, array_right + 0.3, -0.9), "n")
+middle_tie = tie(sheet, box(-0.3, mirror_top + 0.95, array_right + 0.3, mirror_top + 1.45), "n")
 top_tie = tie(sheet, box(-0.3, bias_top + 0.95, array_right + 0.3, bias_top + 1.45), "n")
 nwell_top = snap(top_tie.top + 0.3)
-well_right = snap(array_right + 1.5)
 rect("NWell", -0.9, bottom_tie.bottom - 0.3, well_right, nwell_top)
 
-# bias row drains leave upwards on Metal3; C1 lands on the Q1 collector bar, clear of the emitter stub
-b1_x, c1_x, nref_x = ish_drain.center().x, snap(hbt_x["XQ1"] + 0.6), pn_drain.center().x
+# bias row drains leave upwards on Metal3, C1 under the middle of Q1's emitter bar
+b1_x, nref_x = ish_drain.center().x, pn_drain.center().x
+c1_x = snap(hbt_x["XQ1"] + (q1_emitter_left + q1_emitter_right) / 2)
 if not active(feed).left < c1_x < active(feed).right:
     raise ValueError("Q1 is not above the feed device")
-for x in (b1_x, c1_x, nref_x):
+for x in (b1_x, nref_x):
     via("Metal2", "Metal3", box(x - 0.3, bias_lower[0], x + 0.3, bias_lower[1]))
 
 # Metal3 straps: VDD over the mirrors, P over the cascodes, MID in the gap between them
 strap_width = 1.2
 mirror_box = active(mirrors[0])
 vdd_straps = [snap(mirror_box.left + mirror_box.width() * fraction) for fraction in (0.16, 0.3, 0.6, 0.76)]
+c1_width = 1.0
+c1_clear = snap(strap_width / 2 + c1_width / 2 + 0.3)
 for x in vdd_straps:
-    if min(abs(x - other) for other in (b1_x, c1_x, nref_x)) < strap_width:
+    if min(abs(x - other) for other in (b1_x, nref_x)) < strap_width or abs(x - c1_x) < c1_clear:
         raise ValueError("VDD strap at %g crosses a drain line" % x)
 cascode_box = active(cascodes[0])
 p_straps = [snap(cascode_box.left + cascode_box.width() * (k + 0.5) / 3) for k in range(3)]
@@ -298,9 +381,13 @@ for row in range(rows):
         via("Metal2", "Metal3", box(x - strap_width / 2, upper_bus[0], x + strap_width / 2, upper_bus[1]))
     via("Metal2", "Metal3", box(mid_strap - 0.4, lower_bus[0], mid_strap + 0.4, lower_bus[1]))
 vbar("Metal3", mid_strap, buses(active(mirrors[0]))[0][0], buses(active(mirrors[-1]))[0][1], 0.8)
+if sum(active(feed_low).left + 1 < x < active(feed_low).right - 1 for x in vdd_straps) < 2:
+    raise ValueError("fewer than two VDD straps cross the lower feed row")
 for x in vdd_straps:
     via("Metal2", "Metal3", box(x - strap_width / 2, bias_upper[0], x + strap_width / 2, bias_upper[1]))
-    for tie_box in (bottom_tie, top_tie):
+    if active(feed_low).left + 1 < x < active(feed_low).right - 1:
+        via("Metal2", "Metal3", box(x - strap_width / 2, feed_vdd[0], x + strap_width / 2, feed_vdd[1]))
+    for tie_box in (bottom_tie, middle_tie, top_tie):
         stack("Metal1", "Metal3", x, tie_box.center().y, strap_width, tie_box.height())
     rect("Metal3", x - strap_width / 2, bottom_tie.bottom, x + strap_width / 2, top_tie.top)
 label("Metal3", "VDD", box(vdd_straps[0] - 0.5, top_tie.bottom, vdd_straps[0] + 0.5, top_tie.top))
@@ -312,104 +399,127 @@ p_column_x = snap(array_right - 0.6)
 hbar("Metal3", p_straps[0] - strap_width / 2, p_column_x + 0.5, p_bus_y, 0.8)
 stack("Metal3", "Metal4", p_column_x, p_bus_y, 1.0, 0.8)
 
-# NMOS row: e1, NREF and NCAS, gates joined by a bar underneath
+# C1: Metal3 columns join the drain buses of both feed rows, and a Metal4 run over the upper row
+# gathers them for the bias cell
+feed_span = active(feed_low)
+c1_columns = [c1_x]
+for k in range(6):
+    x = snap(feed_span.left + feed_span.width() * (k + 0.5) / 6)
+    if feed_span.left + 0.6 < x < feed_span.right - 0.6 and min(abs(x - other) for other in vdd_straps + c1_columns) > c1_clear:
+        c1_columns.append(x)
+for x in c1_columns:
+    rect("Metal3", x - c1_width / 2, feed_c1[0], x + c1_width / 2, bias_lower[1])
+    via("Metal2", "Metal3", box(x - c1_width / 2, feed_c1[0], x + c1_width / 2, feed_c1[1]))
+    via("Metal2", "Metal3", box(x - c1_width / 2, bias_lower[0], x + c1_width / 2, bias_lower[1]))
+    via("Metal3", "Metal4", box(x - c1_width / 2, bias_lower[0], x + c1_width / 2, bias_lower[1]))
+c1_run = rect("Metal4", min(c1_columns) - c1_width / 2, bias_lower[0], active(cas).right, bias_lower[1])
 
-nmos_y = snap(nwell_top + 2.45)
-e1 = mos("XM_e1", snap(hbt_x["XQ2"] + ring_span("XQ2")[0] + 0.1), nmos_y)
+# NMOS rows: the upper one holds the smaller part of e1 under Q2, so that NREF, MNB and NCAS fit
+# beside it within the array's width; the lower one the rest of e1, its sources facing those of the
+# upper row. Every gate bar lies under its row.
+
+e1_fingers = halves("XM_e1")[::-1]
+nmos_low_y = snap(nwell_top + 2.45)
+nmos_y = snap(nmos_low_y + height("XM_e1") + NMOS_GAP)
+e1_x = snap(hbt_x["XQ2"] + ring_span("XQ2")[0] + 0.1)
+e1 = row_part("XM_e1", e1_fingers[0], e1_x, nmos_y)
+e1_low = row_part("XM_e1", e1_fingers[1], e1_x, nmos_low_y)
 nref = mos("XMNREF", active(e1).right + DEVICE_GAP, nmos_y)
-ncas = mos("XMNCAS", active(nref).right + DEVICE_GAP, nmos_y)
+mnb = mos("XMNB", active(nref).right + DEVICE_GAP, nmos_y)
+ncas = mos("XMNCAS", active(mnb).right + DEVICE_GAP, nmos_y)
 n_lower, n_upper, n_lower_cuts, n_upper_cuts = buses(active(e1))
 via_columns(e1, lambda n: "lower" if n % 2 == 0 else "upper", n_lower_cuts, n_upper_cuts)
 via_columns(nref, lambda n: "lower" if n % 2 == 0 else None, n_lower_cuts, n_upper_cuts)
-via_columns(ncas, lambda n: "lower" if n % 2 == 0 else "upper", n_lower_cuts, n_upper_cuts)
-nref_straps = [gate_bar(sheet, inst, above=False) for inst in (e1, nref, ncas)]
-rect("ThickGateOx", active(e1).left - 0.52, nmos_y - 0.52, active(ncas).right + 0.52, active(e1).top + 0.52)
-nref_end = snap(active(e1).left - 1.05)
-nref_strap = rect("Metal1", nref_end - 0.35, nref_straps[0].bottom, nref_straps[-1].right, nref_straps[0].top)
-nref_drain = strips(nref)[1]
-rect("Metal1", nref_drain.left, nref_strap.bottom, nref_drain.right, nref_drain.bottom + 0.05)
+for inst in (mnb, ncas):
+    via_columns(inst, lambda n: "lower" if n % 2 == 0 else "upper", n_lower_cuts, n_upper_cuts)
+low_b2, low_vss, low_b2_cuts, low_vss_cuts = buses(active(e1_low))
+via_columns(e1_low, lambda n: "upper" if n % 2 == 0 else "lower", low_b2_cuts, low_vss_cuts)
+rect("ThickGateOx", active(e1).left - 0.52, nmos_low_y - 0.52, active(ncas).right + 0.52, active(e1).top + 0.52)
+
 ncas_source, ncas_drain = strips(ncas)
+mnb_drain = strips(mnb)[1]
 rect("Metal2", active(e1).left - 0.1, n_lower[0], ncas_source.center().x + 0.3, n_lower[1])
 rect("Metal2", active(e1).left - 0.1, n_upper[0], active(e1).right + 0.1, n_upper[1])
-rect("Metal2", ncas_drain.center().x - 0.3, n_upper[0], ncas_drain.center().x + 0.3, n_upper[1])
+for drain in (mnb_drain, ncas_drain):
+    rect("Metal2", drain.center().x - 0.3, n_upper[0], drain.center().x + 0.3, n_upper[1])
+rect("Metal2", active(e1_low).left - 0.1, low_b2[0], active(e1_low).right + 0.1, low_b2[1])
+rect("Metal2", active(e1_low).left - 0.1, low_vss[0], active(e1_low).right + 0.1, low_vss[1])
+rect("Metal2", active(e1).left - 0.1, low_vss[0], min(active(e1).right, active(e1_low).right) + 0.1, n_lower[1])
 
-# NREF: PN drain on Metal3, onto the left end of the bar strap
-wire("Metal3", [(nref_x, bias_lower[0] + 0.3), (nref_x, p_bus_y), (nref_end, p_bus_y), (nref_end, nref_strap.center().y)], 0.6)
-stack("Metal1", "Metal3", nref_end, nref_strap.center().y)
+# NG: both e1 bars joined left of the rows, the lower one running on to the bias cell
+ng_upper = gate_bar(sheet, e1, above=False)
+ng_lower = gate_bar(sheet, e1_low, above=False)
+ng_x = snap(active(e1).left - 0.7)
+rect("Metal1", ng_x - 0.15, ng_upper.bottom, ng_upper.right, ng_upper.top)
+rect("Metal1", ng_x - 0.15, ng_lower.bottom, ng_x + 0.15, ng_upper.top)
+ng_run = rect("Metal1", ng_x - 0.15, ng_lower.bottom, active(ncas).right, ng_lower.top)
+
+nref_straps = [gate_bar(sheet, inst, above=False) for inst in (nref, mnb, ncas)]
+nref_strap = rect("Metal1", nref_straps[0].left, nref_straps[0].bottom, nref_straps[-1].right, nref_straps[0].top)
+nref_drain = strips(nref)[1]
+rect("Metal1", nref_drain.left, nref_strap.bottom, nref_drain.right, nref_drain.bottom + 0.05)
+
+# NREF: PN drain up on Metal3, over the P bus on Metal4, and down onto the bar right of the lower row
+nref_drop_x = snap(max(active(e1_low).right + 1.0, nref_strap.left + 0.35))
+if nref_drop_x > nref_strap.right - 0.15:
+    raise ValueError("the NREF drop misses its bar")
+nref_turn_y = snap(top_tie.center().y - 0.2)
+nref_run_y = snap(active(e1_low).center().y)
+vbar("Metal3", nref_x, bias_lower[0] + 0.3, nref_turn_y, 0.6)
+stack("Metal3", "Metal4", nref_x, nref_turn_y)
+wire("Metal4", [(nref_x, nref_turn_y), (nref_x, nref_run_y), (nref_drop_x, nref_run_y)], 0.6)
+stack("Metal1", "Metal4", nref_drop_x, nref_run_y)
+rect("Metal1", nref_drop_x - 0.15, nref_run_y, nref_drop_x + 0.15, nref_strap.top)
+
+# IB1: MNB drain out to the right on Metal3
+ib1_x = mnb_drain.center().x
+via("Metal2", "Metal3", box(ib1_x - 0.3, n_upper[0], ib1_x + 0.3, n_upper[1]))
+ib1_run = rect("Metal3", ib1_x - 0.3, n_upper[0], active(ncas).right, n_upper[1])
 
 # CASP: NCAS drain back to the gate line right of the array
-casp_run = snap(ncas_drain.center().x + 1.0)
+casp_run = snap(max(ncas_drain.center().x + 1.0, casp_x + 0.15))
 casp_y = snap(nwell_top + 1.2)
 ncas_y = snap((n_upper[0] + n_upper[1]) / 2)
 wire("Metal2", [(ncas_drain.center().x, ncas_y), (casp_run, ncas_y), (casp_run, casp_y), (casp_x + 0.15, casp_y)], 0.3)
 vbar("Metal1", casp_x + 0.15, casp_straps[0].bottom, casp_y, 0.3)
 stack("Metal1", "Metal2", casp_x + 0.15, casp_y, 0.3, 0.5)
 
-# substrate tie under the row, joined to the source bus on Metal2
-n_tie = tie(sheet, box(active(e1).left - 0.3, nmos_y - 1.4, active(ncas).right + 0.3, nmos_y - 0.9), "p")
+# substrate tie under the lower row
+n_tie = tie(sheet, box(active(e1).left - 0.3, nmos_low_y - 1.4, active(ncas).right + 0.3, nmos_low_y - 0.9), "p")
 vss_drops = [snap(active(e1).left + active(e1).width() * k / 4) for k in range(1, 4)]
 for x in vss_drops:
     stack("Metal1", "Metal2", x, n_tie.center().y, 0.7, n_tie.height())
-    rect("Metal2", x - 0.35, n_tie.center().y, x + 0.35, n_lower[0] + 0.3)
 
-# HBT row: D1 and D2 under Cb1, then Q1 and Q2
+# HBT row: Q1 and Q2
 
 q_y = snap(active(e1).top + 4.2)
-d1, d2, q1, q2 = (sheet.place("npn13G2", hbt_x[name], q_y, Nx=devices[name].count("Nx")) for name in ("XD1", "XD2", "XQ1", "XQ2"))
-(d1_outer, d1_inner), (d2_outer, d2_inner), (q1_outer, q1_inner), (q2_outer, q2_inner) = (ring(inst) for inst in (d1, d2, q1, q2))
-d1_base, d1_collector, d1_emitter = terminals(d1)
-d2_base, d2_collector, d2_emitter = terminals(d2)
+q1, q2 = (sheet.place("npn13G2", hbt_x[name], q_y, Nx=devices[name].count("Nx")) for name in ("XQ1", "XQ2"))
+(q1_outer, q1_inner), (q2_outer, q2_inner) = (ring(inst) for inst in (q1, q2))
 q1_base, q1_collector, q1_emitter = terminals(q1)
 q2_base, q2_collector, q2_emitter = terminals(q2)
 
-# clamp diodes: collector and base joined by a strap left of the bars
-straps = {}
-for name, base, collector in (("XD1", d1_base, d1_collector), ("XD2", d2_base, d2_collector)):
-    left = base.left - 0.625
-    rect("Metal1", left, base.bottom, base.left + 0.05, base.top)
-    rect("Metal1", left, collector.bottom, collector.left + 0.05, collector.top)
-    straps[name] = rect("Metal1", left, base.bottom, left + 0.32, collector.top)
-cl2_x = straps["XD2"].center().x
-stack("Metal1", "Metal2", cl2_x, q_y, 0.32, 0.5)
-hbar("Metal2", d1_emitter.right - 0.1, cl2_x, q_y, 0.3)
-
-# Rcl under the diodes, its upper head on the D1 strap, its lower head on C1
-rcl_device = devices["XRcl"]
-rcl = sheet.place("rppd", snap(straps["XD2"].left - 1.0), snap(nmos_y + 0.6), w="%gu" % rcl_device.um("w"), l="%gu" % rcl_device.um("l"))
-rcl_low, rcl_high = sheet.boxes(rcl, "Metal1")
-cl1_x = straps["XD1"].center().x
-wire("Metal1", [(rcl_high.center().x, rcl_high.center().y), (rcl_high.center().x, rcl_high.top + 0.5),
-                (cl1_x, rcl_high.top + 0.5), (cl1_x, straps["XD1"].bottom + 0.1)], 0.3)
-
-# VSS: D2 emitter down to the source bus, ring ties of D1, D2 and Q1 on the way
-d2_vss_x = snap(d2_emitter.right - 0.3)
-d1_tie = box(cl1_x + 0.5, d1_outer.bottom, d1_inner.right - 0.2, d1_inner.bottom)
-d2_tie = box(d2_inner.left + 0.6, d2_outer.bottom, d2_inner.right - 0.2, d2_inner.bottom)
+# VSS: Q1's ring tie down to the source bus
 q1_tie = box(q1_inner.left + 0.6, q1_outer.bottom, q1_emitter.center().x + 0.5, q1_inner.bottom)
-for tie_box in (d1_tie, d2_tie, q1_tie):
-    contacts(sheet, tie_box)
-rect("Metal1", d1_tie.right - 0.1, d1_tie.bottom, d2_tie.left + 0.1, d1_tie.top)
+contacts(sheet, q1_tie)
 vss_run = snap((n_lower[0] + n_lower[1]) / 2)
-vbar("Metal2", d2_vss_x, vss_run, q_y, 0.5)
-stack("Metal1", "Metal2", d2_vss_x, d2_tie.center().y, 0.5, d2_tie.height())
 q1_vss_x = snap(q1_tie.left + 0.3)
 vbar("Metal2", q1_vss_x, vss_run, q1_tie.center().y, 0.5)
 stack("Metal1", "Metal2", q1_vss_x, q1_tie.center().y, 0.5, q1_tie.height())
-hbar("Metal2", d2_vss_x, active(e1).left, vss_run, 0.5)
+hbar("Metal2", q1_vss_x, active(e1).left, vss_run, 0.5)
 
-# C1: feed drains up to the Q1 collector, and along Metal3 to the lower head of Rcl
-c1_tap_y = snap(q1_collector.top + 0.7)
-vbar("Metal1", c1_x, q1_collector.center().y, c1_tap_y, 0.3)
-stack("Metal1", "Metal3", c1_x, c1_tap_y)
-vbar("Metal3", c1_x, bias_lower[0] + 0.3, c1_tap_y, 0.6)
-rcl_tap_y = snap(rcl_low.center().y)
-stack("Metal1", "Metal3", rcl_low.center().x, rcl_tap_y, 0.46, 0.7)
-hbar("Metal3", rcl_low.center().x, c1_x, rcl_tap_y, 0.6)
+# C1: the feed column under Q1 rises between the B1 and B2 stacks onto Q1's collector bar, as wide
+# as the emitter bar less the 0.24 that wide lines keep from the stacks, since it carries all of IC1
+c1_left, c1_right = snap(q1_emitter.left + 0.03), snap(q1_emitter.right - 0.03)
+c1_tap = box(c1_left, snap(q1_collector.top + 0.35), c1_right, snap(q1_collector.top + 1.05))
+rect("Metal1", c1_left, q1_collector.bottom, c1_right, c1_tap.top)
+for lower, upper in (("Metal1", "Metal2"), ("Metal2", "Metal3")):
+    sheet.box(upper, c1_tap)
+    via(lower, upper, c1_tap)
+rect("Metal3", c1_left, bias_lower[0], c1_right, c1_tap.top)
 
-# capacitors of the middle band: Cb1 over the diodes, Cb2 over the PMOS array
+# capacitors of the middle band: Cb1 left of Q1, Cb2 over the PMOS array
 
-cb1_plate, cb1_mim, cb1_top = cap("XCb1", 0, snap(max(d1_outer.top, q1_outer.top) + 0.2 - cb1_side))
-cb2_side = devices["XCb2"].um("w") + 1.2
+cb1_plate, cb1_mim, cb1_top = cap("XCb1", cb1_left, snap(q1_outer.top + 0.2 - cb1_side))
 cb2_plate, cb2_mim, cb2_top = cap("XCb2", snap(well_right - cb2_side), snap(active(e1).top - cb2_side))
 # a drop that lands over the end of a P strap would break the Metal3 space to it, so it is left out
 for x in vss_drops:
@@ -467,6 +577,19 @@ sheet.box("Metal2", q2_tie)
 sheet.via("Metal1", "Metal2", q2_tie)
 sheet.via("Metal2", "Metal3", q2_tie)
 
+# lower NMOS row: drains through Metal3 columns right of the VSS field into the B2 bus of the upper row
+b2_columns = []
+x = snap(vss_field.right + 0.6)
+while x < min(active(e1).right, active(e1_low).right) - 0.3:
+    b2_columns.append(x)
+    x = snap(x + 2.0)
+if not b2_columns:
+    raise ValueError("no room for the B2 columns of the lower NMOS row")
+for x in b2_columns:
+    rect("Metal3", x - 0.3, low_b2[0], x + 0.3, n_upper[1])
+    via("Metal2", "Metal3", box(x - 0.3, low_b2[0], x + 0.3, low_b2[1]))
+    via("Metal2", "Metal3", box(x - 0.3, n_upper[0], x + 0.3, n_upper[1]))
+
 # P: Q2's collector bar widened over the ring, and Metal2 and Metal3 bands to the column
 p_band = snap_box(box(q2_collector.left, q2_emitter.top + EMITTER_SPACE, p_column_x + 0.5, q2_outer.top))
 rect("Metal1", q2_collector.left, q2_collector.bottom, q2_collector.right, q2_inner.top - 0.15)
@@ -517,7 +640,7 @@ for segment in rf1_heads:
 
 # The well spans the whole N1 plate of Cf2, so that it faces B2 rather than the substrate, but only
 # the string under the P plate of Cf1, which would otherwise gain capacitance to B2.
-trans_top = max(sheet.boxes(inst, "TRANS")[0].top for inst in (d1, d2, q1, q2))
+trans_top = max(sheet.boxes(inst, "TRANS")[0].top for inst in (q1, q2))
 well_bottom = snap(trans_top + TRANS_TO_WELL + 0.05)
 well_split = snap(rf1_x - 1.0)
 well = pya.Region()
@@ -531,6 +654,8 @@ sheet.top.shapes(sheet.layer("nBuLayBlock")).insert(well)
 # B2 well tie on the left edge of the well, down into the Cb1 bottom plate
 well_tie = tie(sheet, box(rf2_x - 1.9, string_y, rf2_x - 1.5, string_y + 7.4), "n")
 well_tap_x = snap(well_tie.center().x)
+if not cb1_plate.left + 0.35 < well_tap_x < cb1_plate.right - 0.35:
+    raise ValueError("the B2 well tie misses the Cb1 plate")
 vbar("Metal1", well_tap_x, well_tie.bottom + 0.2, cb1_plate.top - 0.5, 0.4)
 stack("Metal1", "Metal5", well_tap_x, snap(cb1_plate.top - 0.5))
 
@@ -576,13 +701,101 @@ rect("TopMetal1", n2_x, n2_y - 0.82, cf2_top.left + 1.0, n2_y + 0.82)
 
 # B1: the Rs end and the ish drain into the B1 stack
 b1_column_x = snap(b1_island.center().x)
-b1_over_y = snap(max(d2_outer.top, q1_outer.top) + 0.5)
+b1_over_y = snap(q1_outer.top + 0.5)
 wire("Metal1", [(b1_head.center().x, b1_head.center().y), (b1_head.center().x, b1_over_y), (b1_column_x, b1_over_y),
                 (b1_column_x, b1_island.top - 0.3)], 0.3)
 b1_run_y = snap(q_y + 1.6)
 stack("Metal3", "Metal4", b1_x, b1_run_y)
 vbar("Metal3", b1_x, bias_lower[0] + 0.3, b1_run_y, 0.6)
 hbar("Metal4", b1_x, b1_column_x, b1_run_y, 0.6)
+
+# bias cell right of the core, its ports down its left edge: Metal2 stubs that end at the edge, or
+# Metal3 trunks. Each net leaves the core on its own height and rises to a Metal3 track of its own in
+# the gap, from which it crosses to its port on Metal2. The tracks are ordered so that no exit passes
+# a landing on its own metal: IB1 leaves on Metal3 and takes the first track, VSS on Metal5 the last.
+
+bias_path = os.path.join(os.path.dirname(os.path.abspath(output)), "hohga_bias.gds")  # noqa: F821
+if not os.path.exists(bias_path):
+    raise ValueError("no %s: build hohga_bias first" % bias_path)
+bias_cell, trunks = import_cell(bias_path, "hohga_bias")
+bias_nets = dict(zip(subckt_ports(netlist, "hohga_bias"), devices["Xbias"].nodes))  # noqa: F821
+
+vdd_tap = snap_box(box(p_straps[-1] + strap_width / 2 + 0.5, bias_upper[0], active(cas).left - 0.3, bias_upper[1]))
+for lower, upper in (("Metal2", "Metal3"), ("Metal3", "Metal4")):
+    sheet.box(upper, vdd_tap)
+    via(lower, upper, vdd_tap)
+pg_tap_x = snap(pg_end - 0.35)
+stack("Metal1", "Metal4", pg_tap_x, pg_run.center().y)
+vss_y = snap(cb2_plate.center().y)
+exits = {  # net: (metal, y, height, x where it leaves the core)
+    "IB1": ("Metal3", ib1_run.center().y, ib1_run.height(), ib1_run.right),
+    "NG": ("Metal1", ng_run.center().y, ng_run.height(), ng_run.right),
+    "PG": ("Metal4", pg_run.center().y, 0.7, pg_tap_x),
+    "C1": ("Metal4", c1_run.center().y, c1_run.height(), c1_run.right),
+    "VDD": ("Metal4", vdd_tap.center().y, vdd_tap.height(), vdd_tap.left),
+    "VSS": ("Metal5", vss_y, 2.0, cb2_plate.right - 1.0),
+}
+if sorted(exits) != sorted(bias_nets.values()):
+    raise ValueError("the core has exits for %s, the bias cell takes %s" % (sorted(exits), sorted(bias_nets.values())))
+missing = [port for port in bias_nets if port not in trunks]
+if missing:
+    raise ValueError("hohga_bias labels no %s" % " ".join(missing))
+
+core_box = sheet.top.dbbox()
+order = sorted(exits, key=lambda net: {"Metal3": 0, "Metal5": 2}.get(exits[net][0], 1))
+width = {net: WIDE_TRACK if net in ("VDD", "VSS", "C1") else TRACK for net in exits}
+track_x, x = {}, core_box.right + 0.8
+for net in order:
+    track_x[net] = snap(x + width[net] / 2)
+    x += width[net] + TRACK_SPACE
+bias_box = bias_cell.dbbox()
+shift = pya.DVector(snap(x + 0.3 - bias_box.left), snap(core_box.bottom - bias_box.bottom))
+sheet.top.insert(pya.DCellInstArray(bias_cell.cell_index(), pya.DTrans(shift)))
+
+# Metal2 crossings take distinct heights, clear of the Metal2 in the landings of Metal1 exits: the
+# stubs fix theirs, then the shortest trunks choose, each as near its exit as its trunk allows
+crossings = [(net, exits[net][1] - 0.3, exits[net][1] + 0.3) for net in exits if exits[net][0] == "Metal1"]
+landing = {}
+for port in sorted(bias_nets, key=lambda port: (trunks[port][0] == "Metal3", trunks[port][1].height())):
+    net = bias_nets[port]
+    metal, trunk = trunks[port]
+    trunk = trunk.moved(shift)
+    if metal == "Metal2" and abs(trunk.left - bias_box.moved(shift).left) < 0.1:
+        height_2 = trunk.height()
+        low = high = trunk.center().y
+    elif metal == "Metal3":
+        height_2 = min(width[net], trunk.height())
+        low, high = trunk.bottom + height_2 / 2, trunk.top - height_2 / 2
+    else:
+        raise ValueError("port %s of hohga_bias is neither a Metal2 stub at its left edge nor a Metal3 trunk" % port)
+    preferred = snap(min(max(exits[net][1], low), high))
+    steps = int((high - low) / 0.05 + 1e-6)
+    heights = sorted({preferred} | {snap(low + step * 0.05) for step in range(steps + 1)}, key=lambda y: abs(y - preferred))
+    y = next((y for y in heights if all(other == net or y + height_2 / 2 + 0.3 <= bottom or y - height_2 / 2 - 0.3 >= top
+                                        for other, bottom, top in crossings)), None)
+    if y is None:
+        raise ValueError("no free Metal2 height for %s on its trunk" % port)
+    crossings.append((net, y - height_2 / 2, y + height_2 / 2))
+    landing[net] = (metal, trunk, y, height_2)
+
+for net in order:
+    metal, y, height_1, start = exits[net]
+    port_metal, trunk, y2, height_2 = landing[net]
+    left, right = track_x[net] - width[net] / 2, track_x[net] + width[net] / 2
+    rect(metal, start, y - height_1 / 2, right, y + height_1 / 2)
+    pad = snap_box(box(left, y - max(height_1, 0.6) / 2, right, y + max(height_1, 0.6) / 2))
+    first, last = sorted((METALS.index(metal), METALS.index("Metal3")))
+    for lower, upper in zip(METALS[first:last], METALS[first + 1:last + 1]):
+        sheet.box(lower, pad)
+        sheet.box(upper, pad)
+        via(lower, upper, pad)
+    rect("Metal3", left, min(pad.bottom, y2 - height_2 / 2), right, max(pad.top, y2 + height_2 / 2))
+    via("Metal2", "Metal3", box(left, y2 - height_2 / 2, right, y2 + height_2 / 2))
+    if port_metal == "Metal2":
+        rect("Metal2", left, y2 - height_2 / 2, trunk.left + 0.1, y2 + height_2 / 2)
+    else:
+        rect("Metal2", left, y2 - height_2 / 2, trunk.right, y2 + height_2 / 2)
+        via("Metal2", "Metal3", box(trunk.left, y2 - height_2 / 2, trunk.right, y2 + height_2 / 2))
 
 sheet.write(output)  # noqa: F821 (set by -rd)
 print("hohga_core bbox", sheet.top.dbbox())
