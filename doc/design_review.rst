@@ -123,14 +123,25 @@ Findings of the design review
        IC1 by a further 1.67:1, paired with the HBT the wrong way, so the trim would need about
        3.7:1 against an array span of 2.2:1.
      - high
-     - IC1's magnitude from IBIAS and ratios of like devices, its law fitted to the corner table,
-       and the table run over the five corners and the crossings of a slow HBT with fast resistors
-       and capacitors and the reverse before the arrays are sized. The bias cell is not built yet.
-     - The corner table (doc/corners.rst, ``make corners`` on the rc-extracted core of commit
-       91e3ec3): IC1 spans 6.67:1 (0.168 mA at fast_cold to 1.12 mA at slow_hot), gm1 gm2 spans
-       1.39:1, and IC1 goes as T^2.30 over the tt points. At slow_hot and at the hot crossings of a
-       fast HBT with slow resistors and capacitors, the IC1 for 5 nH drives Re(Z) below zero near
-       2 to 2.5 GHz, a listed miss. The bias cell and its rows come with the bias issue (pending).
+     - hohga_bias makes IC1 as IBIAS dVBE/(VBE - 5 dVBE) from unit npn13G2 arrays and one kind of
+       rppd, so the sheet resistance cancels, with its law fitted to the corner table's T^2.30.
+       The corner table covers the five corners and the crossings of a slow HBT with fast
+       resistors and capacitors and the reverse.
+     - ``tclsh benches/bias_cell.tcl`` on commit 8b1df99: 3.60% worst error against T^2.30 from
+       -40 to 85 C (fitted 2.289), 0.02% between res_wcs and res_bcs; the study
+       ``benches/bias_study.tcl rhigh`` gives dVBE/R over rhigh as T^1.79 and 1.62:1 over the
+       resistor corners (doc/hohga_bias.rst). With the cell in the core, L at 500 MHz at tt on the
+       schematic stays within -3.9% and +0.3% of its 27 C value (``signoff sim ... ac --at
+       temp``). The corner table (doc/corners.rst) was made on the core before the cell.
+   * - 15
+     - The budget added up to 3.87 mA, and with low rhigh the IC1 branch reached 0.80 mA at the hot
+       corners (4.10 mA in all); a negative conductance built as its own replica adds 0.43 mA.
+     - high
+     - The C1 feed is the whole IC1 branch (the IC1 array will dump into C1), the feed follows the
+       law current, so it does not grow with a resistor corner, and no negative conductance is in
+       the core.
+     - The supply bench at every corner (row idd) and the budget table of doc/hohga_bias.rst: 3.805
+       mA at slow_hot on the schematic of commit 8b1df99, of which the C1 feed is 0.646 mA.
    * - 16
      - Resistance R between B2 and Cb2 adds about omega^2 L R Cb2 to Re(Z). With the first core's
        35 ohm, 2.2 pF and 5 nH that is 3.6 ohm at 500 MHz, and a flat negative conductance then has
@@ -145,14 +156,28 @@ Findings of the design review
        L at 1 GHz 2.55 nH at tt) and of the redrawn core on commit e26ca2c (0.93 ohm, L from 5.01
        to 5.44 nH, Q 0.938). The row cb2_loop with the fault cb2_return_mesh. The zin test
        ``zin-extras-move`` shows rcb1 and rcb2 acting on Z.
+   * - 17
+     - Diodes at a small standing current forward-bias VBC1 again when hot, and an NMOS follower
+       runs out of headroom at 3.0 V.
+     - medium
+     - hohga_bias feeds C1 from M_feed at the law current plus 9.7%, and a shunt under a gate loop
+       holds C1 about 0.15 V above a replica of V(B1) (two unit npn diodes on the law current and
+       a constant drop in rppd). The shunt's standing current is the feed's margin.
+     - The row vcb1 (V(C1) - V(B1) at least 0, supply bench, every corner) and the row vce. On the
+       schematic of commit 8b1df99: V(C1) - V(B1) 0.128 V (fast_hot) to 0.188 V (slow_cold), and
+       0.153 to 0.180 V at tt from -40 to 85 C.
    * - 19
      - At slow_hot and code 31 the budget has no room for a replica near 0.94 IC1.
      - high
-     - An attempt counts only with every branch in the budget. Attempts 2 and 3 of the Q study
+     - An attempt of the Q study counts only with every branch in the budget. Attempts 2 and 3
        add a 1:1 npn mirror reference and an inverter at Q2's current density, and were not
-       adopted.
+       adopted. The budget of the core with hohga_bias is tabled at slow_hot; at code 31 it closes
+       only if the DAC keeps IC2 near its fixed 2.84 mA and takes its span on IC1.
      - ``tclsh benches/q_study.tcl``: 4.41 mA at tt and 5.26 mA at slow_hot at the trimmed points
        of attempt 2 (the flat design 3.38 and 3.91 mA), search currents included (doc/q_study.rst).
+       The budget table of doc/hohga_bias.rst: 3.805 mA at slow_hot on the schematic of commit
+       8b1df99, about 3.97 mA at code 31 with IC2 held and 4.23 mA with the plan's 3.1 mA of IC2;
+       the DAC is not built, so code 31 is an estimate.
    * - 20
      - A fixed share of the C1 feed cannot carry a replica that must follow IC1 over the codes.
      - high
@@ -168,9 +193,11 @@ Findings of the design review
    * - 22
      - With no standing clamp current C1 is no RF ground and moves Yf.
      - medium
-     - ``hohga::design`` models C1's admittance from the clamp (about 1.7 kohm). The feed and
-       shunt of the bias issue must hold C1 near 200 ohm.
-     - The nodal solve (doc/hohga_tool.rst, Sizing the core); the bias cell (pending).
+     - cc1, 8 pF of cmim from C1 to VSS in hohga_bias, beside the shunt's loop. ``hohga::design``
+       reads C1's admittance into the nodal solve.
+     - The row c1_rf (clamp bench, at most 250 ohm from 100 MHz to 2 GHz at every corner): 199 ohm
+       at 100 MHz at tt on the schematic of commit 8b1df99. The Q study's windows were not found
+       again with the final clamp.
    * - 23
      - The ring bench's 100 fC kick into about 0.25 pF at P was taken as a 0.4 V step, far from
        small signal.

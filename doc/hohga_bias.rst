@@ -1,12 +1,35 @@
 hohga_bias
 ==========
 
-The cell ``hohga_bias`` will give Q1 its current. Holding L at 5 nH at a constant IC2 needs IC1 to
-rise about as T^2.30 from -40 to 85 C (doc/corners.rst, fitted over the tt points of the
-rc-extracted core), with a magnitude that does not follow a resistor's sheet corner. The cell is
-drawn in xschem (doc/hohga_bias.svg, ``make svg-bias``) but not laid out or placed in the core
-yet. This note records the choice of its law, from a study run on kit devices, and the cell with
-its bench.
+The cell ``hohga_bias`` gives Q1 its current and holds Q1's collector. Holding L at 5 nH at a
+constant IC2 needs IC1 to rise about as T^2.30 from -40 to 85 C (doc/corners.rst, fitted over the
+tt points of the rc-extracted core), with a magnitude that does not follow a resistor's sheet
+corner. The cell makes a reference current with that law, hands it to the core as two gate
+lines (NG for Q1's emitter sink M_e1, PG for the C1 feed M_feed), and holds C1 with a shunt
+under a gate loop. It is drawn in xschem (doc/hohga_bias.svg, ``make svg-bias``), laid out by
+``layout/hohga_bias.py`` and placed in hohga_core as the instance Xbias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net in the core
+     - use
+   * - VDD, VSS
+     - VDD, VSS
+     - supply
+   * - IBIAS
+     - IB1
+     - 20 uA drawn out of the cell by the core's MNB, a copy of the chip's IBIAS
+   * - NG
+     - NG
+     - gate line of M_e1, one 4 um / 2 um finger per copy of the law current
+   * - PG
+     - PG
+     - gate line of M_feed, one 8 um / 2 um finger per copy of the law current
+   * - C1
+     - C1
+     - Q1's collector: the shunt, its gate loop and 8 pF to VSS
 
 The IC1 law
 -----------
@@ -42,40 +65,35 @@ curve scaled to its best fit.
 
 The plain delta-VBE cell over rhigh is about T^1.79 and moves 1.62:1 with rhigh's sheet corner,
 which the kit pairs with the slow HBT, the wrong way for L. The second law stays within the 5%
-of T^2.30 and the 3% over the resistor corners that the bias cell is held to, on this study. It needs a translinear divider (IBIAS times one
-current over another) and a subtraction of k times the delta-VBE current from a VBE current. In
-the study that arithmetic is done on the simulated voltages, not by devices, so the figures
-above hold the devices' own laws and not yet the divider's errors, its mismatch or its start-up.
-
-Today's core takes IC1 as a fixed copy of IBIAS, so L follows temperature: at tt and 3.3 V, L at
-500 MHz on the rc-extracted core goes from 3.54 nH at -40 C through 4.90 nH at 27 C to 6.37 nH
-at 85 C (doc/datasheet.md, ``make datasheet-ngspice``), -28% and +30% against the 10% that the
-bias cell must hold.
+of T^2.30 and the 3% over the resistor corners that the cell is held to. The study does the
+divider's arithmetic on simulated voltages; the cell below does it with devices.
 
 The reference
 -------------
 
-``xschem/hohga_bias.sch`` draws the reference with kit devices as the cell
-``hohga_bias VDD VSS IBIAS OUT``, and ``tclsh benches/bias_cell.tcl`` runs its netlist (``make
-netlists`` writes it) with OUT held at 0.82 V, where it will sink Q1's emitter current from B2,
-and a 20 uA IBIAS sink. It computes
-I_out = 36 IBIAS I_P/I_N with I_P = dVBE/R and I_N = VBE/(5 R) - I_P, so k = 5, set by the ratio
-of two strings of one rppd unit (4 and 20 units).
+The cell computes I_lo = IBIAS I_P/I_N with I_P = dVBE/R and I_N = VBE/(5 R) - I_P, so k = 5, set
+by the ratio of two strings of one rppd unit (4 and 20 units).
 
-* A delta-VBE cell of one unit npn13G2 against eight unit instances gives I_P. NMOS cascodes
-  hold every npn collector about one VBE above its emitter, because the kit models avalanche,
-  which at 2 V adds a few percent to a collector current and more when hot. That is also why k
-  moves from the study's 4.54 to about 4.9 (5 costs 0.2%).
+* A delta-VBE cell of 4 unit npn13G2 against 32 gives I_P. The 36 devices form one array with the
+  four units at its centre. NMOS cascodes hold every npn collector about one VBE above its
+  emitter, because the kit models avalanche, which at 2 V adds a few percent to a collector
+  current and more when hot. That is also why k moves from the study's 4.54 to about 4.9 (5
+  costs 0.2%).
 * A unit npn at IBIAS with an NMOS follower across the 20-unit string gives I_C = VBE/(5 R), and
   a PMOS mirror takes I_P from it, so that its diode carries I_N.
-* A translinear divider of four junctions, each eight unit instances, gives IBIAS I_P/I_N, which
-  a PMOS 1:1 and an NMOS 1:36 mirror turn into the output sink. Two 1 pF capacitors hold the loops
-  stable (they ring at 0.1 pF and settle at 0.2 pF in transient kicks; no loop-gain analysis was
-  made).
-* A start-up senses the I_P sink's gate and kicks the PTAT mirror until it conducts; without the
-  kick the cell stays at zero current on both ramps.
+* A translinear loop of four junctions, each 16 unit instances in one common-centroid array of
+  64, gives IBIAS I_P/I_N into the PMOS diode on PG, and a PMOS copy puts it into the NMOS diode
+  on NG. Two 1 pF capacitors hold the loops stable (they ring at 0.1 pF and settle at 0.2 pF in
+  transient kicks; no loop-gain analysis was made).
+* A start-up senses the I_P sink's gate and kicks the PTAT mirror until it conducts. Without the
+  kick the cell stays at zero current (the fault ``startup_kick_removed``).
 
-From that run:
+Every finger of M_e1 and M_feed is one copy of I_lo, 11.7 uA at tt and 27 C. M_e1 has 31 fingers
+and M_feed 34, so the feed carries 9.7% more than Q1 takes, which the shunt sinks.
+
+``tclsh benches/bias_cell.tcl split`` runs the netlist of ``xschem/hohga_bias.sch`` with NG into a
+31-finger M_e1 whose drain is held at 0.82 V (where it sinks Q1's emitter current from B2), PG into
+a 34-finger M_feed, C1 held at 1.8 V and a 20 uA IBIAS sink. On commit 8b1df99:
 
 .. list-table::
    :header-rows: 1
@@ -85,45 +103,182 @@ From that run:
      - best-scaled T^2.30, uA
      - error
    * - -40
-     - 252.5
-     - 245.1
-     - +3.0%
+     - 217.2
+     - 210.3
+     - +3.3%
    * - -10
-     - 317.5
-     - 323.8
-     - -2.0%
+     - 272.9
+     - 277.9
+     - -1.8%
    * - 27
-     - 422.1
-     - 438.2
-     - -3.7%
+     - 362.5
+     - 376.0
+     - -3.6%
    * - 55
-     - 528.0
-     - 538.0
-     - -1.9%
+     - 453.1
+     - 461.6
+     - -1.8%
    * - 85
-     - 682.2
-     - 657.9
-     - +3.7%
+     - 584.9
+     - 564.5
+     - +3.6%
 
-The worst error is 3.7% (the fitted exponent 2.297). At 27 C the output moves -0.15% at 3.0 V and
-+0.12% at 3.6 V, and 0.03% between res_wcs and res_bcs. A VDD ramp of 1 us and of 10 ms both end
-within 0.01% of the DC value. The cell draws 134 to 157 uA from VDD besides its output, the
-20 uA of IBIAS included, and its IBIAS diode (8 um / 4 um) sits 1.48 to 1.55 V below VDD.
+The worst error is 3.60% (the fitted exponent 2.289). At 27 C the output moves -0.18% at 3.0 V and
++0.16% at 3.6 V, and 0.02% between res_wcs and res_bcs. A VDD ramp of 1 us and of 10 ms both end
+within 0.01% of the DC value.
 
-Mismatch is the open point. Over 30 samples at tt and 27 C (``.option seed`` 1 to 30) the output
-has a mean of 423.8 uA and a sigma of 11.3%, from 353 to 539 uA. Switching the mismatch on one
-group at a time gives 7.5% from the single unit of the 1:8 pair, 3.0% from the eight, about 3.6%
-from each divider junction, 1.2% from the MOS and under 1% from the rest. The kit gives every
-npn13G2 instance a 10% area sigma whatever its Nx, so only more unit instances help: by scaling,
-4 against 32 and 16 units per junction would bring it to about 6 to 7%, which is not simulated.
-The HBT corners move the output by -2.0% and +1.5% at 27 C.
+Magic extracts no resistance in the wires to an npn13G2, so the cell's straps are estimated from
+the drawing. Each collector and base rises through a column of Via1, a Metal2 pad of about two
+squares, one Via2 and a Metal3 pin of two squares, about 10 ohm with the kit's extraction values
+(9 ohm a Via1 or Via2 cut, 88 mohm a square of Metal2 and Metal3), and each emitter through a
+column of Via2 over its 1.4 um bar, about 2.5 ohm. The largest current in any HBT of the cell is
+the replica's, under 40 uA, so no strap drops more than 0.4 mV; a unit of the translinear
+junctions carries about 1.3 uA and drops about 13 uV, under 0.1% of its current.
+
+Mismatch
+--------
+
+The kit gives every npn13G2 instance a 10% area sigma whatever its Nx, so only more unit
+instances help. A first cell with one unit against eight and eight instances per divider junction
+gave a sigma of 11.3% over 30 samples, 7.5% of it from the single unit. With 4 against 32 and 16
+per junction, the same bench on commit 8b1df99 gives a mean of 362.0 uA and a sigma of 7.54% (312
+to 443 uA). Switching the mismatch on one group at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - sigma
+   * - delta-VBE units (4)
+     - 3.42%
+   * - delta-VBE eight (32)
+     - 1.31%
+   * - divider junctions (16 each)
+     - 2.01%, 2.01%, 2.17%, 2.17%
+   * - MOS
+     - 1.98%
+   * - VBE npn, rail npn, rppd
+     - 0.70%, 0.27%, 0.48%
+
+The groups add up to about 6.0% in quadrature, and the whole cell gives 7.5%, because I_N is a
+difference of two currents: a draw that raises I_P also lowers I_N, which gives the spread a long
+upper tail (the worst sample is 22% above the mean).
+
+L moves about 0.49 times as IC1 (the schematic at tt with M_e1 at 19, 21 and 23 fingers gave
+4.764, 4.512 and 4.339 nH), so 7.5% of IC1 is about 3.7% of L, beside 2.7% from Q2's own area
+mismatch (design review, finding 21). A die at 3 sigma must stay inside the 4 to 6 nH band after
+the trim, which the trim cannot correct per die, with the law's 3.6% (1.8% of L) and half a trim
+step beside it: that allows 10% of IC1, and the row ``bias_spread`` holds the sigma over the mean
+to 8% over 30 samples, to leave room for the extraction. ``signoff sim signoff/hohga.toml bias
+--schematic`` on commit 8b1df99 gives 0.0754.
+
+C1 feed and clamp
+-----------------
+
+M_feed puts IC1's copy plus 9.7% into C1. The shunt nshunt (5 fingers of 10 um / 1 um) takes what
+Q1 leaves, and its gate comes from the diode nshunt_diode, which the sense device msense feeds.
+msense has its source and well on C1 and its gate on rep_gate, the gate of mrep_shift, whose
+source and well sit on rep_top. The two PMOS therefore conduct alike when C1 stands at rep_top,
+and any excess current in C1 lifts C1 until msense passes it, six times over, into the shunt.
+rep_top is a replica of V(B1): two unit npn diodes (qrep_upper, qrep_lower) on two copies of the
+law current, so that their VBEs follow Q1's and Q2's, plus 10 uA of an IBIAS copy through 11 rppd
+units (about 0.29 V), which makes up for the replicas' lower current density and leaves C1 about
+0.15 V above B1. The shunt's standing current is the feed's margin, about 40 uA at tt. cc1 (73 um
+square, 8 pF) holds C1 at RF and is also the loop's dominant pole.
+
+The supply bench on the schematic of commit 8b1df99 (``signoff sim signoff/hohga.toml supply
+--schematic``) gives these operating points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - V(C1) - V(B1), V
+     - VCE1, V
+     - highest VCE of any HBT, V
+   * - tt, -40 C
+     - 0.180
+     - 1.054
+     - 1.246 (Q2)
+   * - tt, 27 C
+     - 0.156
+     - 0.990
+     - 1.022 (Q2)
+   * - tt, 85 C
+     - 0.153
+     - 0.958
+     - 0.958 (Q1)
+   * - slow_cold
+     - 0.188
+     - 1.070
+     - 1.197 (Q2)
+   * - slow_hot
+     - 0.155
+     - 0.971
+     - 0.971 (Q1)
+   * - fast_cold
+     - 0.164
+     - 1.033
+     - 1.299 (Q2)
+   * - fast_hot
+     - 0.128
+     - 0.922
+     - 0.922 (Q1)
+
+C1 presents 199 ohm at 100 MHz at tt, falling above (``tclsh benches/clamp.tcl`` on the schematic
+netlist). The rows ``vcb1`` (V(C1) - V(B1) at least 0) and ``c1_rf`` (at most 250 ohm from
+100 MHz to 2 GHz) hold these at every corner in sign-off, on the extracted core.
+
+The IC1 array of the DAC will dump its off bits into C1, so that the feed is the whole IC1
+branch; M_feed then grows by the array's full scale.
+
+L over temperature
+------------------
+
+With the cell in place, ``signoff sim signoff/hohga.toml ac --corner tt --schematic --at
+temp=-40,-10,27,55,85`` on commit 8b1df99 gives L at 500 MHz of 4.484, 4.518, 4.505, 4.445 and
+4.329 nH, so L stays within -3.9% and +0.3% of its 27 C value, against 10%. The same core with
+IC1 a fixed copy of IBIAS went from 3.54 to 6.37 nH over that range (doc/datasheet.md). At the
+five corners the schematic gives 4.50 nH at tt, 5.80 and 5.62 nH at slow_cold and slow_hot, and
+3.40 and 3.37 nH at fast_cold and fast_hot: what is left is the process spread, which is the
+trim's.
+
+Supply budget
+-------------
+
+The supply bench's operating point of the schematic at slow_hot (VDD 3.0 V, commit 8b1df99) draws
+3.805 mA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - mA
+   * - IC2 (M_c2)
+     - 2.841
+   * - C1 feed (M_feed): IC1 0.584, shunt 0.046, sense 0.009
+     - 0.646
+   * - hohga_bias: four IBIAS copies 0.084, PTAT and divider mirrors 0.035, PG and NG 0.038,
+       replica 0.067, start-up 0.001
+     - 0.225
+   * - core mirrors (MREF with IBIAS, MPN, MCAS)
+     - 0.061
+   * - Ish (M_ish)
+     - 0.032
+   * - total
+     - 3.805
+
+At code 31 the IC2 array draws its full scale and the IC1 array adds to the feed. Neither is built
+yet. On the schematic slow_hot gives 5.62 nH at 500 MHz at these currents; 5.0 nH needs about
+(5.62/5.0)^(1/0.49) = 1.27 times IC1, so the feed grows by about 0.17 mA. With the IC2 array's
+full scale of the plan (IC2 3.1 mA, 0.26 mA over today's fixed part) the total would be about
+4.23 mA, over the 4 mA of the idd row. The DAC therefore has to take most of its span on IC1 with
+IC2 near today's 2.84 mA (3.97 mA at code 31), or the cell has to give up current, for example
+one of its four IBIAS copies. No negative admittance of the Q study is in the core, so none is in
+the table.
 
 Open
 ----
 
-The cell's common-centroid layout, its own [[cell]] in sign-off, its place in the core (the core's own
-IBIAS diode MREF would share the 20 uA with the reference's diode, so one of them must go), the
-fault that removes its start-up, the C1 feed and shunt, the supply budget at slow_hot and code 31,
-a mismatch row of our own and L over temperature with the cell in place are not built yet. The start-up bench and its rows exist
-already (doc/hohga_core.rst, Start-up); they hold on today's core, whose currents are copies of
-IBIAS.
+The sigma of the mismatch row is near its limit. The budget at code 31 closes only if the DAC
+keeps IC2 near its fixed part.

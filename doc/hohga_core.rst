@@ -51,35 +51,41 @@ Circuit
      - VDD to B1
      - level shift, Ish = 32.7 uA
    * - M_e1
-     - sg13_hv_nmos, 21 fingers of 4 um / 1 um
+     - sg13_hv_nmos, fingers of 4 um / 2 um on hohga_bias's NG line (me1_ng in the values file)
      - B2 to VSS
-     - Q1's emitter current
+     - Q1's emitter current, one copy of the law current per finger
    * - M_c2, M_c2c
      - sg13_hv_pmos, 145 fingers of 4 um / 1 um, cascode 145 fingers of 4 um / 0.5 um
      - VDD to P
      - the fixed IC2, 2.9 mA
-   * - M_feed, Rcl, D1, D2
-     - sg13_hv_pmos 26 fingers of 4 um / 1 um, rppd 0.5 um x 2 um, two npn13G2 Nx = 1 diodes
-     - C1
-     - the clamp that holds Q1's collector above its base
+   * - M_feed
+     - sg13_hv_pmos, fingers of 8 um / 2 um on hohga_bias's PG line, three more than M_e1
+     - VDD to C1
+     - the C1 feed, which hohga_bias's shunt trims to what Q1 takes
+   * - Xbias, MNB
+     - hohga_bias (doc/hohga_bias.rst), sg13_hv_nmos 4 um / 1 um
+     - NG, PG, C1, IB1
+     - the IC1 reference, the C1 clamp and 8 pF on C1; MNB draws the cell's 20 uA
    * - MREF, MPN, MNREF, MNCAS, MCAS
      - unit 4 um / 1 um, MCAS 0.5 um / 0.5 um
      - IBIAS
      - the mirrors from the 20 uA reference and the cascode bias
 
-The unit of every mirror is one 4 um / 1 um finger at 20 uA, which puts IBIAS 1.2 V below VDD.
-Every ratio is a count of such fingers, so the ratios do not depend on the width effect of the
-hv devices. M_ish alone is one wider finger, since Ish is set by the feedback network.
+The unit of every IBIAS mirror is one 4 um / 1 um finger at 20 uA, which puts IBIAS 1.2 V below
+VDD. Every ratio is a count of such fingers, so the ratios do not depend on the width effect of
+the hv devices. M_ish alone is one wider finger, since Ish is set by the feedback network. M_e1
+and M_feed count fingers of hohga_bias's law current instead, 11.7 uA at tt and 27 C.
 
 The feedback network is DC-coupled. Ish flows from B1 through Rs, Rf2 and Rf1 into P, so
 V(P) = VBE1 + VBE2 - Ish (Rf1 + Rf2 + Rs), and Q2 sinks IC2 = I(M_c2) + Ish because the loop
 through the network, Q1 and Q2 holds P. Ish is 0.65 V/(Rf1 + Rf2 + Rs). An ngspice operating
-point of the schematic at tt gives V(P) = 1.027 V, V(B1) = 1.660 V, V(B2) = 0.822 V and
-V(C1) = 1.693 V, so VBC1 is -33 mV.
+point of the schematic of commit 8b1df99 at tt gives V(P) = 1.022 V, V(B1) = 1.656 V,
+V(B2) = 0.822 V and V(C1) = 1.812 V, so VBC1 is -0.156 V.
 
-The feed puts 0.52 mA into C1, of which Q1 takes 0.42 mA and the two diodes 0.10 mA. The rppd in
-series with the diodes adds about 0.12 V, so that C1 stays above B1 although the diodes run at
-a lower current density than Q1.
+The feed puts about 0.42 mA into C1 at tt, of which Q1 takes 0.386 mA and hohga_bias's shunt the
+rest, under a loop that holds C1 about 0.15 V above a replica of B1 (doc/hohga_bias.rst, C1 feed
+and clamp). The first core held C1 with two npn diodes and an rppd on a fixed 0.1 mA, which
+forward-biased Q1's base-collector junction when hot and left C1 near 2 kohm at RF.
 
 Sizing
 ------
@@ -216,13 +222,19 @@ to -0.028 V. A 100 fC pulse into the open port moves V(P) by 4.1 mV (fast_cold) 
 Start-up
 --------
 
-The bench ``startup`` ramps VDD from zero in 1 us and in 10 ms with the 20 uA IBIAS sink present,
-reads IC2 and Q1's emitter current 49 us after the fast ramp and 2 ms after the slow one, and
-prints the worse deviation of each from its DC value at full supply. The cell has no
-self-biased loop yet, since its currents are copies of IBIAS, so it starts from either ramp. The
-tests run the same deck on stand-ins that settle, lag by 5.14%, stay dead, or start only on
-the fast ramp. Its figures at the five corners are in the sign-off run; the bias cell, with its
-start-up device and the fault that removes it, is not built yet.
+The bench ``startup`` ramps VDD from zero in 1 us and in 10 ms with IBIAS present, reads IC2 and
+Q1's emitter current 49 us after the fast ramp and 2 ms after the slow one, and prints the worse
+deviation of each from its DC value at full supply. Two details keep the deck honest. The IBIAS
+sink loses its current over its first 0.1 V, as the mirror of a bias generator would, because an
+ideal 20 uA sink drives the pin to -1.2 V while VDD is near zero. Gear integration is used,
+because the trapezoidal rule stopped on the replica diodes of the C1 clamp near 0.66 V of VDD in
+the slow ramp (timestep too small). The tests run the same deck on stand-ins that settle, lag by
+5.14%, stay dead, or start only on the fast ramp.
+
+The delta-VBE cell of hohga_bias has a zero-current state, and its start-up device kicks it out.
+On the schematic of commit 8b1df99 both figures stay under 0.002% at the five corners, and with
+the kick device removed (the fault ``startup_kick_removed``) Q1's emitter current ends 99% below
+its DC value at tt while IC2 holds within 0.15%, so only startup_i1 sees it.
 
 Wire resistance round Cb2
 -------------------------

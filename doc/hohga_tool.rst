@@ -139,8 +139,9 @@ Sizing the core
 ---------------
 
 ``hohga::design`` (``bin/hohga design``, ``make design``) sizes hohga_core for a target L at
-500 MHz at the drawn IC2. For each count of M_e1 fingers (20 uA each) it runs an operating point
-of the cell's netlist with M_e1 and the C1 feed resized, and for each Cb1, Cb2, Rs and position of
+500 MHz at the drawn IC2. For each count of M_e1 fingers (each one copy of hohga_bias's law
+current, 11.7 uA at tt and 27 C; 20 uA copies of IBIAS before the bias cell) it runs an operating
+point of the cell's netlist with M_e1 and the C1 feed resized, and for each Cb1, Cb2, Rs and position of
 Rin between the bounds of eq. 3.4 and 3.8 it asks the closed form for whatever L makes the nodal
 solve land on the target. The nodal solve then carries everything we know of:
 
@@ -150,9 +151,9 @@ solve land on the target. The nodal solve then carries everything we know of:
 * The admittance to ground at P, B1, B2 and C1 of everything that is not the gyrator (the MOS
   current sources, the feed and the clamp), from AC runs of the cell with Q1, Q2, the rsil strings
   and the capacitors taken out and each node held at its operating voltage. Q1's collector is
-  therefore no AC ground: the clamp leaves about 1.7 kohm at C1, and Cmu1 then loads B1 with
-  about 17 times its value. On the first core, grounding C1 in ngspice moved L at 500 MHz from
-  5.04 to 4.84 nH.
+  therefore no AC ground: the first core's diode clamp left about 1.7 kohm at C1, and Cmu1 then
+  loaded B1 with about 17 times its value (grounding C1 in ngspice moved L at 500 MHz from 5.04 to
+  4.84 nH). hohga_bias puts 8 pF and its shunt loop on C1, which the same runs read.
 * Each rsil string as a ladder of four RC sections with its body on B2, its resistance and body
   capacitance from the kit's model (2 x 4.5 ohm um/w of heads and 7 ohm per square of w + 0.02 um,
   90 aF/um2 and 25 aF/um of edge). One pi section per string put L about 3% high at 500 MHz.
