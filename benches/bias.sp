@@ -8,7 +8,7 @@ vout out 0 0.82
 xfeed feed pg vdd vdd sg13_hv_pmos w=272u l=2u ng=34 m=1
 vfeed feed 0 1.8
 vc1 c1 0 1.8
-.nodeset v(ibias)=2.08 v(pg)=2.18 v(ng)=0.96 v(xdut.difference)=1.82 v(xdut.loop_collector)=0.67 v(xdut.loop_difference)=0.66
+.nodeset v(ibias)={vdd-1.22} v(pg)={vdd-1.12} v(ng)=0.96 v(xdut.difference)=1.82 v(xdut.loop_collector)=0.67 v(xdut.loop_difference)=0.66
 .nodeset v(xdut.loop_out_collector)=0.66 v(xdut.loop_ptat)=0.67 v(xdut.loop_top)=1.31 v(xdut.ptat_base)=0.67 v(xdut.ptat_cascode)=1.58 v(xdut.ptat_collector)=0.67
 .nodeset v(xdut.ptat_emitter)=0.06 v(xdut.ptat_gate)=2.03 v(xdut.rail)=1.43 v(xdut.rail_middle)=0.72 v(xdut.sink_difference)=1.02 v(xdut.sink_ptat)=0.92
 .nodeset v(xdut.start)=0.03 v(xdut.vbe_base)=0.75 v(xdut.vbe_collector)=0.67 v(xdut.vbe_top)=1.66

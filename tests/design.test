@@ -257,4 +257,37 @@ test design-against-schematic {L and Re(Z) at 500 MHz within 2% of the schematic
     list [near $l [dict get $predicted predicted_l_500m] 0.02] [near $r [dict get $predicted predicted_r_500m] 0.02]
 } -result {1 1}
 
+# The benches' guesses at another supply: {vdd-x} worked out, and the bias cell's nets also flat
+test nodesets-vdd {at 3.0 V IBIAS is guessed at 3.0 - 1.22 and PG at 3.0 - 1.12, with no braces left} -body {
+    set lines [hohga::nodesets 3.0]
+    list [expr {[lsearch -regexp $lines {v\(ibias\)=1\.780\s}] >= 0}] [expr {[lsearch -regexp $lines {v\(xdut\.pg\)=1\.880(\s|$)}] >= 0}] \
+        [lsearch -regexp $lines {\x7b}]
+} -result {1 1 -1}
+
+test nodesets-flat {the bias cell's nets come twice, as in the schematic and as extracted} -body {
+    set lines [hohga::nodesets 3.6]
+    list [expr {[lsearch -regexp $lines {v\(xdut\.xbias\.ptat_gate\)=2\.330\s}] >= 0}] \
+        [expr {[lsearch -regexp $lines {v\(xdut\.xbias_ptat_gate\)=2\.330\s}] >= 0}]
+} -result {1 1}
+
+test nodesets-garbled {a value that is neither a number nor vdd less a number fails} -body {
+    set saved $hohga::nodeset_file
+    set hohga::nodeset_file [file join $root tests cases nodeset_garbled.inc]
+    try {
+        hohga::nodesets 3.3
+    } finally {
+        set hohga::nodeset_file $saved
+    }
+} -returnCodes error -match glob -result {a .nodeset value in * is neither a number nor*}
+
+test nodesets-missing {a missing guesses file fails} -body {
+    set saved $hohga::nodeset_file
+    set hohga::nodeset_file [file join $root tests cases no_such.inc]
+    try {
+        hohga::nodesets 3.3
+    } finally {
+        set hohga::nodeset_file $saved
+    }
+} -returnCodes error -match glob -result {cannot read *no_such.inc}
+
 cleanupTests

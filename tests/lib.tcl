@@ -13,7 +13,9 @@ proc run_bench {bench case} {
     set stream [open [file join $::root benches $bench.sp]]
     set lines {}
     foreach line [lrange [split [read $stream] \n] 1 end] {
-        if {[regexp {^\.include\s+(\S+)$} $line -> file] && [file exists [file join $::root benches $file]]} {
+        if {$line eq ".include nodeset.inc"} {
+            set line [join [hohga::nodesets 3.3] \n]
+        } elseif {[regexp {^\.include\s+(\S+)$} $line -> file] && [file exists [file join $::root benches $file]]} {
             set line ".include [file join $::root benches $file]"
         }
         lappend lines $line

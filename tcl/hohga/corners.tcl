@@ -291,10 +291,13 @@ proc hohga::corner_bench {vdd temp} {
             set line ".param vdd=$vdd"
         } elseif {[regexp {^\.include\s+(\S+)$} $line -> file]} {
             if {$start ne "" && [file tail $file] eq "nodeset.inc"} {
-                set file $start
+                set line ".include $start"
                 set started 1
+            } elseif {[file tail $file] eq "nodeset.inc"} {
+                set line [join [hohga::nodesets $vdd] \n]
+            } else {
+                set line ".include [file join $corner_root benches $file]"
             }
-            set line ".include [file join $corner_root benches $file]"
         }
         lappend circuit $line
     }

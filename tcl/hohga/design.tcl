@@ -16,13 +16,8 @@ namespace eval hohga {
     variable finger [dict create width 4e-6 feed_width 8e-6 feed_margin 3]
     variable ish_unit [dict create width 4e-6 current 20e-6]
 
-    # the benches' operating-point guesses
-    variable nodesets [apply {{} {
-        set stream [open [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] benches nodeset.inc]]
-        set lines [lsearch -all -inline -regexp [split [read $stream] \n] {^\.nodeset\s}]
-        close $stream
-        return $lines
-    }}]
+    # the benches' operating-point guesses, as written
+    variable nodeset_file [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] benches nodeset.inc]
 
     # DC budget: the model's VBE law and the window of V(P)
     variable budget [dict create vbe_slope -1.0e-3 vp_min 0.5 vp_max 1.35 shift 0.65 temps {-40 85}]
@@ -118,10 +113,38 @@ proc hohga::string_counts {text} {
     return $counts
 }
 
+# The .nodeset lines of benches/nodeset.inc at a supply of vdd, with every {vdd - x} worked out and
+# the bias cell's nets also under the names of the flat extracted netlist, since the tool's decks do
+# not go through sign-off's renaming
+proc hohga::nodesets {vdd} {
+    variable nodeset_file
+    if {[catch {open $nodeset_file} stream]} {
+        error "cannot read $nodeset_file"
+    }
+    set text [read $stream]
+    close $stream
+    set lines {}
+    foreach line [split $text \n] {
+        if {![regexp {^\.nodeset\s} $line]} {
+            continue
+        }
+        while {[regexp {\{vdd\s*-\s*([0-9.]+)\}} $line whole offset]} {
+            set line [string map [list $whole [format %.3f [expr {$vdd - $offset}]]] $line]
+        }
+        if {[string match *\{* $line]} {
+            error "a .nodeset value in $nodeset_file is neither a number nor {vdd-x}: $line"
+        }
+        lappend lines $line
+        if {[string match *xdut.xbias.* $line]} {
+            lappend lines [string map {xdut.xbias. xdut.xbias_} $line]
+        }
+    }
+    return $lines
+}
+
 # The testbench lines of the cell at a corner, as in the ac bench, with its operating-point guesses
 proc hohga::bench_lines {vdd} {
-    variable nodesets
-    list "vdd vdd 0 $vdd" "ibias ibias 0 20u" "xdut p vdd 0 ibias hohga_core" {*}$nodesets
+    list ".param vdd=$vdd" "vdd vdd 0 $vdd" "ibias ibias 0 20u" "xdut p vdd 0 ibias hohga_core" {*}[hohga::nodesets $vdd]
 }
 
 # Admittance to ground at nodes of hohga_core from everything but the gyrator (the bias, the
@@ -155,7 +178,7 @@ proc hohga::node_admittances {text voltages folder f} {
             lappend deck ".param ac_$other=[expr {$other eq $node ? 1 : 0}]"
         }
         set source "v.xdut.v_probe_[string tolower $node]"
-        lappend deck {*}[lrange [hohga::bench_lines 3.3] 0 2] ".control" "ac lin 1 $f $f" \
+        lappend deck {*}[lrange [hohga::bench_lines 3.3] 0 3] ".control" "ac lin 1 $f $f" \
             "let g = -real(i($source))" "let c = -imag(i($source))/(2*pi*$f)" "print g" "print c" ".endc" ".end"
         set log [hohga::ngspice [file join $folder $node] [join $deck \n]]
         if {![regexp -line {^g\s*=\s*(\S+)} $log -> g] || ![regexp -line {^c\s*=\s*(\S+)} $log -> c]} {
