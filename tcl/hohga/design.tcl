@@ -142,6 +142,54 @@ proc hohga::nodesets {vdd} {
     return $lines
 }
 
+# guesses for the inner nodes of every npn13G2: its substrate node at 0 and its self-heating node
+# at the rise of the tt operating point (about 4 K in Q1 and Q2, under 0.3 K in the rest)
+proc hohga::hbt_nodesets {text} {
+    set lines {}
+    foreach {whole name} [regexp -all -inline -line -nocase {^(x\S+)\s[^\n]*\snpn13G2\s} $text] {
+        set name [string tolower $name]
+        set rise [expr {$name in {xq1 xq2} ? 4.2 : 0.1}]
+        lappend lines ".nodeset v(xdut.$name.t)=$rise v(xdut.$name.s1)=0"
+    }
+    return $lines
+}
+
+# guesses for the pieces: every NET__suffix node of the netlist takes the guess of its net
+proc hohga::piece_nodesets {text guesses} {
+    set lines {}
+    foreach piece [lsort -unique [regexp -all -inline {\m[A-Za-z]\w*__\w+} $text]] {
+        set net xdut.[string tolower [lindex [split [string map {__ \x00} $piece] \x00] 0]]
+        if {[dict exists $guesses $net]} {
+            lappend lines ".nodeset v(xdut.[string tolower $piece])=[dict get $guesses $net]"
+        }
+    }
+    return $lines
+}
+
+# The benches' guesses for a netlist at a supply of vdd: those of benches/nodeset.inc, and those of
+# the pieces of its nets (the core's ports included) and of its HBTs' inner nodes. Magic's rc
+# extraction splits a net into NET__suffix pieces and renames devices, both differently from one
+# extraction to the next; with guesses on the root nets alone the operating point of the
+# extracted core at fast_hot failed after gmin and source stepping, and with these it takes
+# seconds.
+proc hohga::extracted_nodesets {text vdd} {
+    set guesses [dict create]
+    set nodesets [hohga::nodesets $vdd]
+    foreach line $nodesets {
+        foreach {whole node value} [regexp -all -inline {v\(([\w.]+)\)=(\S+)} $line] {
+            dict set guesses [string tolower $node] $value
+        }
+    }
+    foreach {port net} {p p ibias ibias} {
+        if {[dict exists $guesses $net]} {
+            dict set guesses xdut.$port [dict get $guesses $net]
+        }
+    }
+    dict set guesses xdut.vdd $vdd
+    dict set guesses xdut.vss 0
+    concat $nodesets [hohga::piece_nodesets $text $guesses] [hohga::hbt_nodesets $text]
+}
+
 # The testbench lines of the cell at a corner, as in the ac bench, with its operating-point guesses
 proc hohga::bench_lines {vdd} {
     list ".param vdd=$vdd" "vdd vdd 0 $vdd" "ibias ibias 0 20u" "xdut p vdd 0 ibias hohga_core" {*}[hohga::nodesets $vdd]
