@@ -56,6 +56,7 @@ puts $stream $text
 close $stream
 
 set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 3.3}]
+set temp [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : 27}]
 if {[info exists env(SIGNOFF_HEADER)]} {
     set head [list ".include $env(SIGNOFF_HEADER)"]
 } else {
@@ -66,7 +67,7 @@ if {[info exists env(SIGNOFF_HEADER)]} {
 }
 hohga::spiceinit $folder
 set out [file join [file normalize $folder] clamp.txt]
-set deck [list "* C1 impedance" {*}$head ".include [file normalize $copy]" ".param vdd=$vdd" "vdd vdd 0 $vdd" "ibias ibias 0 20u" "xdut p vdd 0 ibias hohga_core" {*}[hohga::extracted_nodesets $text $vdd] \
+set deck [list "* C1 impedance" {*}$head ".include [file normalize $copy]" ".param vdd=$vdd" "vdd vdd 0 $vdd" "ibias ibias 0 20u" "xdut p vdd 0 ibias hohga_core" {*}[hohga::extracted_nodesets $text $vdd $temp] \
     ".control" "ac dec 40 1e8 2e9" "let z = abs(v(xdut.c1))" \
     "meas ac zc1_window_max max z from=1e8 to=2e9" "meas ac zc1_100m_ohm find z at=1e8" "meas ac zc1_2g_ohm find z at=2e9" \
     "let zc1_max_ohm = max(zc1_window_max, max(zc1_100m_ohm, zc1_2g_ohm))" \

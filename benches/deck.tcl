@@ -32,6 +32,7 @@ set body [lrange [split [read $stream] \n] 1 end]
 close $stream
 
 set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 3.3}]
+set temp [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : 27}]
 if {[info exists env(SIGNOFF_HEADER)]} {
     set head [list ".include $env(SIGNOFF_HEADER)"]
 } else {
@@ -44,7 +45,7 @@ if {[info exists env(SIGNOFF_HEADER)]} {
 
 # a flat netlist names the bias cell's nets xbias_n, the schematic xbias.n
 set flat [expr {![regexp -nocase -line {^\.subckt\s+hohga_bias\s} $text]}]
-set nodesets [hohga::extracted_nodesets $text $vdd]
+set nodesets [hohga::extracted_nodesets $text $vdd $temp]
 
 set lines $head
 lappend lines ".include [file normalize $netlist]"

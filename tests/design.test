@@ -264,6 +264,12 @@ test nodesets-vdd {at 3.0 V IBIAS is guessed at 3.0 - 1.22 and PG at 3.0 - 1.12,
         [lsearch -regexp $lines {\x7b}]
 } -result {1 1 -1}
 
+test nodesets-cold {at -40 C B1 (two VBEs) sits 2 x 1.1 mV/K x 67 K above its 1.66 V, B2 one VBE} -body {
+    set lines [hohga::nodesets 3.3 -40]
+    list [expr {[lsearch -regexp $lines {v\(xdut\.b1\)=1\.807\s}] >= 0}] [expr {[lsearch -regexp $lines {v\(xdut\.b2\)=0\.894\s}] >= 0}] \
+        [expr {[lsearch -regexp $lines {v\(ibias\)=2\.080\s}] >= 0}]
+} -result {1 1 1}
+
 test nodesets-flat {the bias cell's nets come twice, as in the schematic and as extracted} -body {
     set lines [hohga::nodesets 3.6]
     list [expr {[lsearch -regexp $lines {v\(xdut\.xbias\.ptat_gate\)=2\.330\s}] >= 0}] \

@@ -113,10 +113,12 @@ proc hohga::string_counts {text} {
     return $counts
 }
 
-# The .nodeset lines of benches/nodeset.inc at a supply of vdd, with every {vdd - x} worked out and
-# the bias cell's nets also under the names of the flat extracted netlist, since the tool's decks do
-# not go through sign-off's renaming
-proc hohga::nodesets {vdd} {
+# The .nodeset lines of benches/nodeset.inc at a supply of vdd and a temperature of temp (C), with
+# every {vdd - x} worked out and the bias cell's nets also under the names of the flat extracted
+# netlist, since the tool's decks do not go through sign-off's renaming. The other guesses stand a
+# whole number of VBEs above VSS and move by -1.1 mV/K for each; at fast_cold that cut the
+# operating point of the extracted core from minutes to seconds.
+proc hohga::nodesets {vdd {temp 27}} {
     variable nodeset_file
     if {[catch {open $nodeset_file} stream]} {
         error "cannot read $nodeset_file"
@@ -128,12 +130,19 @@ proc hohga::nodesets {vdd} {
         if {![regexp {^\.nodeset\s} $line]} {
             continue
         }
-        while {[regexp {\{vdd\s*-\s*([0-9.]+)\}} $line whole offset]} {
-            set line [string map [list $whole [format %.3f [expr {$vdd - $offset}]]] $line]
+        set words {}
+        foreach word [lrange $line 1 end] {
+            if {[regexp {^(v\([\w.]+\))=\{vdd\s*-\s*([0-9.]+)\}$} $word -> node offset]} {
+                set word [format "%s=%.3f" $node [expr {$vdd - $offset}]]
+            } elseif {[regexp {^(v\([\w.]+\))=([0-9.]+)$} $word -> node value]} {
+                set vbes [expr {round($value/0.75)}]
+                set word [format "%s=%.3f" $node [expr {$value - 1.1e-3*$vbes*($temp - 27)}]]
+            } else {
+                error "a .nodeset value in $nodeset_file is neither a number nor {vdd-x}: $line"
+            }
+            lappend words $word
         }
-        if {[string match *\{* $line]} {
-            error "a .nodeset value in $nodeset_file is neither a number nor {vdd-x}: $line"
-        }
+        set line ".nodeset [join $words]"
         lappend lines $line
         if {[string match *xdut.xbias.* $line]} {
             lappend lines [string map {xdut.xbias. xdut.xbias_} $line]
@@ -172,9 +181,9 @@ proc hohga::piece_nodesets {text guesses} {
 # extraction to the next; with guesses on the root nets alone the operating point of the
 # extracted core at fast_hot failed after gmin and source stepping, and with these it takes
 # seconds.
-proc hohga::extracted_nodesets {text vdd} {
+proc hohga::extracted_nodesets {text vdd {temp 27}} {
     set guesses [dict create]
-    set nodesets [hohga::nodesets $vdd]
+    set nodesets [hohga::nodesets $vdd $temp]
     foreach line $nodesets {
         foreach {whole node value} [regexp -all -inline {v\(([\w.]+)\)=(\S+)} $line] {
             dict set guesses [string tolower $node] $value
