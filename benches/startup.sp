@@ -7,8 +7,9 @@ bibias ibias 0 i=20u*(1 - exp(-max(v(ibias), 0)/0.1))
 xdut p vdd 0 ibias hohga_core
 .include nodeset.inc
 * Trapezoidal integration stops on the replica diodes of the C1 clamp with VDD near 0.66 V in the slow
-* ramp (timestep too small); Gear's does not.
-.option method=gear
+* ramp (timestep too small); Gear's does not. On the extracted core at tt the fast ramp still stopped
+* near 0.5 us until every node had 1 Tohm to ground (1 pS, some pA in all).
+.option method=gear rshunt=1e12
 .control
 save v(vdd) @q.xdut.xq2.qnpn13g2[ic] @q.xdut.xq1.qnpn13g2[ie]
 op

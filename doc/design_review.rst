@@ -132,7 +132,10 @@ Findings of the design review
        ``benches/bias_study.tcl rhigh`` gives dVBE/R over rhigh as T^1.79 and 1.62:1 over the
        resistor corners (doc/hohga_bias.rst). With the cell in the core, L at 500 MHz at tt on the
        schematic stays within -3.9% and +0.3% of its 27 C value (``signoff sim ... ac --at
-       temp``). The corner table (doc/corners.rst) was made on the core before the cell.
+       temp``). On the extracted core (sign-off run of commit 146d362) the process spread is left,
+       3.79 nH (fast_cold) to 6.38 nH (slow_cold) at 500 MHz, and at slow_hot the law's IC1
+       drives Re(Z) to -21.5 ohm at 2 GHz (pending). The corner table (doc/corners.rst) was made on
+       the core before the cell.
    * - 15
      - The budget added up to 3.87 mA, and with low rhigh the IC1 branch reached 0.80 mA at the hot
        corners (4.10 mA in all); a negative conductance built as its own replica adds 0.43 mA.
@@ -165,7 +168,8 @@ Findings of the design review
        a constant drop in rppd). The shunt's standing current is the feed's margin.
      - The row vcb1 (V(C1) - V(B1) at least 0, supply bench, every corner) and the row vce. On the
        schematic of commit 8b1df99: V(C1) - V(B1) 0.128 V (fast_hot) to 0.188 V (slow_cold), and
-       0.153 to 0.180 V at tt from -40 to 85 C.
+       0.153 to 0.180 V at tt from -40 to 85 C. The sign-off run of commit 146d362 on the
+       extracted core: 0.151 V (fast_hot) to 0.208 V (slow_cold).
    * - 19
      - At slow_hot and code 31 the budget has no room for a replica near 0.94 IC1.
      - high
@@ -196,8 +200,9 @@ Findings of the design review
      - cc1, 8 pF of cmim from C1 to VSS in hohga_bias, beside the shunt's loop. ``hohga::design``
        reads C1's admittance into the nodal solve.
      - The row c1_rf (clamp bench, at most 250 ohm from 100 MHz to 2 GHz at every corner): 199 ohm
-       at 100 MHz at tt on the schematic of commit 8b1df99. The Q study's windows were not found
-       again with the final clamp.
+       at 100 MHz at tt on the schematic of commit 8b1df99, 180 to 220 ohm over the five corners on
+       the extracted core in the sign-off run of commit 146d362. The Q study's windows were not
+       found again with the final clamp.
    * - 23
      - The ring bench's 100 fC kick into about 0.25 pF at P was taken as a 0.4 V step, far from
        small signal.

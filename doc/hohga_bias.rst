@@ -170,7 +170,11 @@ mismatch (design review, finding 21). A die at 3 sigma must stay inside the 4 to
 the trim, which the trim cannot correct per die, with the law's 3.6% (1.8% of L) and half a trim
 step beside it: that allows 10% of IC1, and the row ``bias_spread`` holds the sigma over the mean
 to 8% over 30 samples, to leave room for the extraction. ``signoff sim signoff/hohga.toml bias
---schematic`` on commit 8b1df99 gives 0.0754.
+--schematic`` on commit 8b1df99 gives 0.0754, and the sign-off run of commit 146d362 on the
+extracted cell gives 0.0897, so the row is not met and stands on the pending list. The draws differ
+between the two netlists, and with 30 samples a sigma is known to about 13%. By the groups above,
+8 units against 64 in the delta-VBE pair would bring the quadrature sum from about 6.0% to 5.4%,
+which is not simulated.
 
 C1 feed and clamp
 -----------------
@@ -227,7 +231,9 @@ The supply bench on the schematic of commit 8b1df99 (``signoff sim signoff/hohga
 
 C1 presents 199 ohm at 100 MHz at tt, falling above (``tclsh benches/clamp.tcl`` on the schematic
 netlist). The rows ``vcb1`` (V(C1) - V(B1) at least 0) and ``c1_rf`` (at most 250 ohm from
-100 MHz to 2 GHz) hold these at every corner in sign-off, on the extracted core.
+100 MHz to 2 GHz) hold these in sign-off on the extracted core. The run of commit 146d362 gives
+V(C1) - V(B1) from 0.151 V (fast_hot) to 0.208 V (slow_cold), C1 at 180 to 220 ohm at 100 MHz, and
+the highest VCE of any HBT 1.263 V (fast_cold).
 
 The IC1 array of the DAC will dump its off bits into C1, so that the feed is the whole IC1
 branch; M_feed then grows by the array's full scale.
@@ -241,13 +247,17 @@ temp=-40,-10,27,55,85`` on commit 8b1df99 gives L at 500 MHz of 4.484, 4.518, 4.
 IC1 a fixed copy of IBIAS went from 3.54 to 6.37 nH over that range (doc/datasheet.md). At the
 five corners the schematic gives 4.50 nH at tt, 5.80 and 5.62 nH at slow_cold and slow_hot, and
 3.40 and 3.37 nH at fast_cold and fast_hot: what is left is the process spread, which is the
-trim's.
+trim's. The sign-off run of commit 146d362 on the extracted core gives 5.01 nH at tt, 6.38 and
+6.28 nH at slow_cold and slow_hot, and 3.79 and 3.82 nH at fast_cold and fast_hot. At slow_hot the
+law's 0.58 mA of IC1 lies past the stability edge of the extracted core (Re(Z) -21.5 ohm at 2 GHz,
+and the open port rings up); doc/hohga_core.rst gives the figures.
 
 Supply budget
 -------------
 
 The supply bench's operating point of the schematic at slow_hot (VDD 3.0 V, commit 8b1df99) draws
-3.805 mA:
+3.805 mA (the extracted core draws 3.761 mA there, and 3.819 mA at fast_hot, in the sign-off run of
+commit 146d362):
 
 .. list-table::
    :header-rows: 1
@@ -277,8 +287,14 @@ IC2 near today's 2.84 mA (3.97 mA at code 31), or the cell has to give up curren
 one of its four IBIAS copies. No negative admittance of the Q study is in the core, so none is in
 the table.
 
+The cell is laid out in 117 um x 110.7 um (12,950 um2), most of it the HBT arrays under cc1, and
+placed beside the core, which makes hohga_core 198 um x 111 um (21,960 um2).
+
 Open
 ----
 
-The sigma of the mismatch row is near its limit. The budget at code 31 closes only if the DAC
-keeps IC2 near its fixed part.
+The mismatch row misses on the extracted cell (0.0897 against 0.08). At slow_hot the law's IC1
+makes the extracted core oscillate, which the trim and a change of the core for the hot corners
+must settle. The budget at code 31 closes only if the DAC keeps IC2 near its fixed part. The
+corner table (doc/corners.rst) and the datasheet (doc/datasheet.md) were made on the core before
+the cell and are not rerun.

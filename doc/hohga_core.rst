@@ -105,8 +105,9 @@ l_sized (4.75 to 5.25 nH at tt) holds.
 Figures after extraction
 ------------------------
 
-Sign-off extracts the core with wire resistance (``parasitics = "rc"``). The sized core, run by
-``signoff run signoff/hohga.toml`` on the tree of commit 91e3ec3 at its drawn currents:
+Sign-off extracts the core with wire resistance (``parasitics = "rc"``). The core with hohga_bias
+in place (M_e1 at 31 fingers), run by ``signoff run signoff/hohga.toml`` on the tree of commit
+146d362 at its drawn currents:
 
 .. list-table::
    :header-rows: 1
@@ -117,41 +118,57 @@ Sign-off extracts the core with wire resistance (``parasitics = "rc"``). The siz
      - Q at 500 MHz
      - Re(Z) min to 2 GHz, ohm
      - Re(Z) min 2 to 20 GHz, ohm
+     - supply, mA
    * - tt
-     - 4.46 to 5.59
-     - 4.90
-     - 1.155
-     - 10.73
-     - 6.91
+     - 4.48 to 5.44
+     - 5.01
+     - 1.128
+     - 12.62
+     - 6.22
+     - 3.529
    * - slow_cold
-     - 4.11 to 5.30
-     - 4.62
-     - 1.207
-     - 9.51
-     - 6.95
+     - 5.72 to 7.03
+     - 6.38
+     - 1.496
+     - 12.89
+     - 6.30
+     - 3.321
    * - slow_hot
-     - 7.29 to 9.96
-     - 7.93
-     - 1.628
-     - 9.17
-     - 6.21
+     - 5.73 to 7.18
+     - 6.28
+     - 1.224
+     - -21.54
+     - -14688
+     - 3.761
    * - fast_cold
-     - 2.16 to 2.87
-     - 2.66
-     - 0.787
-     - 9.87
-     - 8.01
+     - 3.17 to 3.94
+     - 3.79
+     - 1.053
+     - 10.90
+     - 7.30
+     - 3.359
    * - fast_hot
-     - 4.74 to 5.75
-     - 5.10
-     - 1.084
-     - 13.77
-     - 6.97
+     - 3.38 to 4.06
+     - 3.82
+     - 0.802
+     - 8.44
+     - -4.14
+     - 3.819
 
-L now rises from 100 MHz to 1 GHz by about a quarter, more than the design's nodal 4.90 to
-5.48 nH, because of the wiring capacitance at P. The row l_sized holds L at 500 MHz at tt within 5% of
-5.0 nH; the L band rows fail away from tt because the currents are fixed, and wait for the trim
-and the bias cell. The Cb2 loop of the same run is 0.922 ohm.
+The law of hohga_bias takes the temperature out of L, so what is left is the process spread that
+the trim must take. At slow_hot, and a little at fast_hot, the law's IC1 lies past the stability
+edge of the extracted core. At slow_hot IC1 is 0.58 mA, Re(Z) is -21.5 ohm at 2 GHz, and the
+ring bench's open port rings up (ratio 1.27), so the core oscillates there. On the schematic the
+same corner gives +11.6 ohm, so the wiring moves the edge. An extra 100 uA and 200 uA injected
+into B2 of the extracted netlist (IC1 0.48 and 0.38 mA) gave -6.2 and +13.8 ohm, with L at 500 MHz
+at 7.14 and 8.52 nH. The corner table of the core before the bias cell (doc/corners.rst) had
+flagged the same edge at the IC1 that 5 nH needs at slow_hot. These rows stay on the pending list.
+The Cb2 loop of the same run is 0.909 ohm, C1 presents 180 to 220 ohm at 100 MHz, and V(C1) is
+0.151 to 0.208 V above V(B1).
+
+The sized core before the bias cell (commit 91e3ec3) extracted 4.90 nH and Q 1.155 at tt, and
+from 2.66 nH (fast_cold) to 7.93 nH (slow_hot) at 500 MHz at its fixed currents, with Re(Z)
+positive at every corner.
 
 The redrawn first core, before the sizing, gave the following. The table gives the
 redrawn core with capacitance only and with wire resistance, side by side. The rc figures are from
@@ -213,11 +230,26 @@ plate in that run's netlist, which make a pole with the 2.2 pF near 2 GHz. The r
 capacitance-only ones up to 2 GHz. Above 2 GHz the wire resistance damps the port's resonance, so
 the minimum of Re(Z) from 2 to 20 GHz rises.
 
-The supply bench of the same run gives 3.31 to 3.32 mA of supply current, V(P) from 0.73 V
-(slow_hot) to 1.28 V (fast_cold), which is also the highest VCE of any HBT, and VBC1 from -0.065 V
-to -0.028 V. A 100 fC pulse into the open port moves V(P) by 4.1 mV (fast_cold) to 7.6 mV
+The supply bench of the run on commit e26ca2c gave 3.31 to 3.32 mA of supply current, V(P) from
+0.73 V (slow_hot) to 1.28 V (fast_cold), which is also the highest VCE of any HBT, and VBC1 from
+-0.065 V to -0.028 V. A 100 fC pulse into the open port moves V(P) by 4.1 mV (fast_cold) to 7.6 mV
 (slow_hot) at its peak (``ring_p_peak_mv`` of the ring bench), and at every corner the ringing from
 3 to 5 us is under 5e-7 of that in the first microsecond at P and under 6e-6 in IC2.
+
+Operating points of the extracted core
+--------------------------------------
+
+With hohga_bias in place the operating point of the rc-extracted core failed at fast_hot after
+gmin and source stepping, with the guesses of benches/nodeset.inc on the root nets only, and took
+minutes at the cold corners. Magic splits every net into NET__suffix pieces and renames the devices,
+differently from one extraction to the next, so no fixed file can name them. The core's deck
+benches (ac, supply, ring, startup) therefore run through ``benches/deck.tcl``, which reads the
+extracted netlist of the run and adds a guess for every piece of a named net (its net's guess) and
+for the self-heating and substrate nodes of every npn13G2 (about 4 K of rise in Q1 and Q2, 0.1 K in
+the rest). The root guesses follow the corner's supply and temperature (``hohga::nodesets``). Each
+operating point then takes a few seconds. A 1 Gohm shunt at every node also converged at fast_hot,
+but it moved L at 500 MHz at tt from 5.01 to 4.78 nH and the supply current by 87 uA, so it was
+not used; the startup deck alone keeps a 1 Tohm shunt, which left L at tt unchanged.
 
 Start-up
 --------
