@@ -7,9 +7,11 @@ bibias ibias 0 i=20u*(1 - exp(-max(v(ibias), 0)/0.1))
 xdut p vdd 0 ibias hohga_core
 .include nodeset.inc
 * Trapezoidal integration stops on the replica diodes of the C1 clamp with VDD near 0.66 V in the slow
-* ramp (timestep too small); Gear's does not. On the extracted core at tt the fast ramp still stopped
-* near 0.5 us until every node had 1 Tohm to ground (1 pS, some pA in all).
-.option method=gear rshunt=1e12
+* ramp (timestep too small); Gear's does not. On the extracted core the ramps still stopped (the fast
+* one at tt near 0.5 us, the slow one with the start-up device removed) until every node had
+* 10 Gohm to ground. The figures are against the deck's own DC value, which carries the same shunts.
+* 1 Gohm was too much: it started the cell without its start-up device.
+.option method=gear rshunt=1e10
 .control
 save v(vdd) @q.xdut.xq2.qnpn13g2[ic] @q.xdut.xq1.qnpn13g2[ie]
 op

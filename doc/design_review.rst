@@ -86,8 +86,9 @@ Findings of the design review
        them outside the trim's reach.
      - The faults q2_emitter_count_layout and cf1_halved_layout (lvs), and the design faults
        checked first with ``bin/hohga predict`` on extracted copies: cf1_halved breaks the row
-       l_sized at tt (5.571 nH against 5.25), while q2_emitter_count (Nx = 8) stays inside it at
-       5.232 nH and is a listed miss on the pending list, kept at its planted value.
+       l_sized at tt (5.571 nH against 5.25). q2_emitter_count (Nx = 8) stayed inside it at
+       5.232 nH on the core before hohga_bias, a listed miss kept at its planted value; on the core
+       with the cell the sign-off run of commit aa206ff extracts 5.355 nH, and l_sized catches it.
    * - 10
      - A flat design reaches a Q of about 1.2 to 1.4 at 500 MHz within 4 mA, against 4.
      - high

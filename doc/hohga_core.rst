@@ -249,7 +249,10 @@ for the self-heating and substrate nodes of every npn13G2 (about 4 K of rise in 
 the rest). The root guesses follow the corner's supply and temperature (``hohga::nodesets``). Each
 operating point then takes a few seconds. A 1 Gohm shunt at every node also converged at fast_hot,
 but it moved L at 500 MHz at tt from 5.01 to 4.78 nH and the supply current by 87 uA, so it was
-not used; the startup deck alone keeps a 1 Tohm shunt, which left L at tt unchanged.
+not used. The startup deck alone keeps a 10 Gohm shunt at every node, since its ramps stopped on a
+timestep without one (the fast ramp at tt, and the slow ramp of the start-up fault at four
+corners); its figures are against the same deck's DC value. 1 Gohm started the cell without its
+start-up device, so it would hide that fault.
 
 Start-up
 --------
