@@ -55,16 +55,7 @@ set stream [open $copy w]
 puts $stream $text
 close $stream
 
-set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 3.3}]
-set temp [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : 27}]
-if {[info exists env(SIGNOFF_HEADER)]} {
-    set head [list ".include $env(SIGNOFF_HEADER)"]
-} else {
-    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set head [lmap {file section} {cornerMOShv.lib mos_tt cornerHBT.lib hbt_typ cornerRES.lib res_typ cornerCAP.lib cap_typ} {
-        format ".lib %s %s" [file join $kit $file] $section
-    }]
-}
+lassign [hohga::signoff_corner] vdd temp head
 hohga::spiceinit $folder
 set out [file join [file normalize $folder] clamp.txt]
 set deck [list "* C1 impedance" {*}$head ".include [file normalize $copy]" ".param vdd=$vdd" "vdd vdd 0 $vdd" "ibias ibias 0 20u" "xdut p vdd 0 ibias hohga_core" {*}[hohga::extracted_nodesets $text $vdd $temp] \

@@ -31,17 +31,7 @@ set stream [open [file join $root benches $bench.sp]]
 set body [lrange [split [read $stream] \n] 1 end]
 close $stream
 
-set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 3.3}]
-set temp [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : 27}]
-if {[info exists env(SIGNOFF_HEADER)]} {
-    set head [list ".include $env(SIGNOFF_HEADER)"]
-} else {
-    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set head [lmap {file section} {cornerMOShv.lib mos_tt cornerHBT.lib hbt_typ cornerRES.lib res_typ cornerCAP.lib cap_typ} {
-        format ".lib %s %s" [file join $kit $file] $section
-    }]
-    lappend head ".param vdd=$vdd"
-}
+lassign [hohga::signoff_corner] vdd temp head
 
 # a flat netlist names the bias cell's nets xbias_n, the schematic xbias.n
 set flat [expr {![regexp -nocase -line {^\.subckt\s+hohga_bias\s} $text]}]

@@ -199,6 +199,22 @@ proc hohga::extracted_nodesets {text vdd {temp 27}} {
     concat $nodesets [hohga::piece_nodesets $text $guesses] [hohga::hbt_nodesets $text]
 }
 
+# The corner of a sign-off command bench: {vdd temp header-lines} from SIGNOFF_VDD, SIGNOFF_TEMP and
+# SIGNOFF_HEADER, or tt at 3.3 V and 27 C when run by hand
+proc hohga::signoff_corner {} {
+    global env
+    set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 3.3}]
+    set temp [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : 27}]
+    if {[info exists env(SIGNOFF_HEADER)]} {
+        return [list $vdd $temp [list ".include $env(SIGNOFF_HEADER)"]]
+    }
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set head [lmap {file section} {cornerMOShv.lib mos_tt cornerHBT.lib hbt_typ cornerRES.lib res_typ cornerCAP.lib cap_typ} {
+        format ".lib %s %s" [file join $kit $file] $section
+    }]
+    list $vdd $temp [linsert $head end ".param vdd=$vdd"]
+}
+
 # The testbench lines of the cell at a corner, as in the ac bench, with its operating-point guesses
 proc hohga::bench_lines {vdd} {
     list ".param vdd=$vdd" "vdd vdd 0 $vdd" "ibias ibias 0 20u" "xdut p vdd 0 ibias hohga_core" {*}[hohga::nodesets $vdd]
