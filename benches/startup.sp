@@ -11,7 +11,12 @@ xdut p vdd 0 ibias hohga_core
 * one at tt near 0.5 us, the slow one with the start-up device removed) until every node had
 * 10 Gohm to ground. The figures are against the deck's own DC value, which carries the same shunts.
 * 1 Gohm was too much: it started the cell without its start-up device.
-.option method=gear rshunt=1e10
+* Magic numbers the extracted pieces differently in every run, and with the default truncation-error
+* tolerance (trtol=7) some extractions still stopped on a timestep: the clean core's fast ramp at
+* slow_hot (0.59 us), and with the start-up device removed the slow ramp at slow_cold (5.3 ms), where
+* the dead cell creeps up on its leakage. trtol=1 took seven such decks from three CI runs through both
+* ramps with the same end values; it about doubles the run time.
+.option method=gear rshunt=1e10 trtol=1
 .control
 save v(vdd) @q.xdut.xq2.qnpn13g2[ic] @q.xdut.xq1.qnpn13g2[ie]
 op
