@@ -3,7 +3,7 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-CELLS := hohga_core hohga_bias
+CELLS := hohga_core hohga_bias hohga_dac5
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1; source $(abspath tcl/hohga_core_values.tcl)'
@@ -29,10 +29,15 @@ build/netlist/hohga_core.spice: xschem/hohga_bias.sch xschem/hohga_bias.sym
 build/gds/hohga_core.gds: build/gds/hohga_bias.gds
 
 # no values file
-build/netlist/hohga_bias.spice: xschem/hohga_bias.sch xschem/hohga_bias.sym xschem/xschemrc
+build/netlist/hohga_bias.spice build/netlist/hohga_dac5.spice: build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@test -s $@
+
+# the DAC's schematic and symbol are written by a script
+.PHONY: schematic-dac5
+schematic-dac5:
+	python3 xschem/draw_hohga_dac5.py
 
 # zoom_full leaves free text out, so the print area is the sheet's extent in schematic units
 .PHONY: svg

@@ -28,7 +28,10 @@ proc run_bench {bench case} {
     close $deck
     set ::env(SPICE_USERINIT_DIR) $folder
     set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
     catch {exec ngspice -b [file join $folder deck.sp] 2>@1} log
+    cd $here
     set stream [open [file join $folder run.log] w]
     puts $stream $log
     close $stream
