@@ -7,16 +7,13 @@ bibias ibias 0 i=20u*(1 - exp(-max(v(ibias), 0)/0.1))
 xdut p vdd 0 ibias hohga_core
 .include nodeset.inc
 * Trapezoidal integration stops on the replica diodes of the C1 clamp with VDD near 0.66 V in the slow
-* ramp (timestep too small); Gear's does not. On the extracted core the ramps still stopped (the fast
-* one at tt near 0.5 us, the slow one with the start-up device removed) until every node had
-* 10 Gohm to ground. The figures are against the deck's own DC value, which carries the same shunts.
-* 1 Gohm was too much: it started the cell without its start-up device.
-* Magic numbers the extracted pieces differently in every run, and with the default truncation-error
-* tolerance (trtol=7) some extractions still stopped on a timestep: the clean core's fast ramp at
-* slow_hot (0.59 us), and with the start-up device removed the slow ramp at slow_cold (5.3 ms), where
-* the dead cell creeps up on its leakage. trtol=1 took seven such decks from three CI runs through both
-* ramps with the same end values; it about doubles the run time.
-.option method=gear rshunt=1e10 trtol=1
+* ramp (timestep too small). On the extracted core, whose pieces Magic numbers differently in every
+* run, second-order Gear stopped or crawled in some extractions, at any truncation-error tolerance
+* that we tried, with VDD between 0.5 and 0.9 V. Backward Euler (Gear of order one), with every node
+* at 10 Gohm to ground and the slow ramp's step held to 20 us, took the five clean decks of one CI
+* run through both ramps. The figures are against the deck's own DC value, which carries the same
+* shunts. 1 Gohm was too much: it started the cell without its start-up device.
+.option method=gear maxord=1 rshunt=1e10
 .control
 save v(vdd) @q.xdut.xq2.qnpn13g2[ic] @q.xdut.xq1.qnpn13g2[ie]
 op
@@ -24,17 +21,6 @@ op
 set vfull = $&v(vdd)
 set ic2_dc = $&@q.xdut.xq2.qnpn13g2[ic]
 set ie1_dc = $&@q.xdut.xq1.qnpn13g2[ie]
-
-* The fast ramp settles within tens of microseconds; the slow one is read 2 ms after its end.
-tran 20n 50u
-meas tran ic2_fast find @q.xdut.xq2.qnpn13g2[ic] at=50u
-meas tran ie1_fast find @q.xdut.xq1.qnpn13g2[ie] at=50u
-set ic2_fast = $&ic2_fast
-set ie1_fast = $&ie1_fast
-alter @vdd[pwl] = [ 0 0 10m $vfull ]
-tran 2u 12m
-meas tran ic2_slow find @q.xdut.xq2.qnpn13g2[ic] at=12m
-meas tran ie1_slow find @q.xdut.xq1.qnpn13g2[ie] at=12m
 
 * A dead DC solution gives no reference to judge against, which must fail rather than pass.
 let ic2_dc = $ic2_dc
@@ -47,14 +33,46 @@ if abs(ie1_dc) < 1e-9
   echo "startup: the DC value of Q1's emitter current is zero"
   quit 1
 end
-let ic2_error_pct = 100*abs($ic2_fast/ic2_dc - 1)
-if 100*abs(ic2_slow/ic2_dc - 1) > ic2_error_pct
-  let ic2_error_pct = 100*abs(ic2_slow/ic2_dc - 1)
+print ic2_dc ie1_dc
+
+* The fast ramp settles within tens of microseconds; the slow one is read 2 ms after its end.
+tran 20n 50u 0 100n
+meas tran ic2_fast find @q.xdut.xq2.qnpn13g2[ic] at=50u
+meas tran ie1_fast find @q.xdut.xq1.qnpn13g2[ie] at=50u
+let ic2_fast_pct = 100*abs(ic2_fast/$ic2_dc - 1)
+let i1_fast_pct = 100*abs(ie1_fast/$ie1_dc - 1)
+set ic2_error = $&ic2_fast_pct
+set i1_error = $&i1_fast_pct
+
+* Both figures are the worst of the two ramps, so a fast ramp that already misses the rows' 5%
+* decides them, and the slow ramp is not run. The cell without its start-up device is caught
+* here at every corner, and its slow ramp, in which it creeps up on its leakage, stopped on a
+* timestep in most extractions.
+set missed = 0
+if $ic2_error > 5
+  set missed = 1
 end
-let i1_error_pct = 100*abs($ie1_fast/ie1_dc - 1)
-if 100*abs(ie1_slow/ie1_dc - 1) > i1_error_pct
-  let i1_error_pct = 100*abs(ie1_slow/ie1_dc - 1)
+if $i1_error > 5
+  set missed = 1
 end
+if $missed
+  echo "startup: the fast ramp misses 5%, so the slow ramp is not run"
+else
+  alter @vdd[pwl] = [ 0 0 10m $vfull ]
+  tran 2u 12m 0 20u
+  meas tran ic2_slow find @q.xdut.xq2.qnpn13g2[ic] at=12m
+  meas tran ie1_slow find @q.xdut.xq1.qnpn13g2[ie] at=12m
+  let ic2_slow_pct = 100*abs(ic2_slow/$ic2_dc - 1)
+  let i1_slow_pct = 100*abs(ie1_slow/$ie1_dc - 1)
+  if ic2_slow_pct > $ic2_error
+    set ic2_error = $&ic2_slow_pct
+  end
+  if i1_slow_pct > $i1_error
+    set i1_error = $&i1_slow_pct
+  end
+end
+let ic2_error_pct = $ic2_error
+let i1_error_pct = $i1_error
 print ic2_error_pct i1_error_pct
 .endc
 .end

@@ -259,12 +259,25 @@ Start-up
 
 The bench ``startup`` ramps VDD from zero in 1 us and in 10 ms with IBIAS present, reads IC2 and
 Q1's emitter current 49 us after the fast ramp and 2 ms after the slow one, and prints the worse
-deviation of each from its DC value at full supply. Two details keep the deck honest. The IBIAS
-sink loses its current over its first 0.1 V, as the mirror of a bias generator would, because an
-ideal 20 uA sink drives the pin to -1.2 V while VDD is near zero. Gear integration is used,
-because the trapezoidal rule stopped on the replica diodes of the C1 clamp near 0.66 V of VDD in
-the slow ramp (timestep too small). The tests run the same deck on stand-ins that settle, lag by
-5.14%, stay dead, or start only on the fast ramp.
+deviation of each from its DC value at full supply. The IBIAS sink loses its current over its
+first 0.1 V, as the mirror of a bias generator would, because an ideal 20 uA sink drives the pin
+to -1.2 V while VDD is near zero. The trapezoidal rule stopped on the replica diodes of the C1
+clamp near 0.66 V of VDD in the slow ramp (timestep too small), and second-order Gear, at the
+default truncation-error tolerance or at trtol=1, stopped or crawled between 0.5 and 0.9 V of VDD
+in some extractions, until a CI run timed out after 30 minutes. The deck therefore integrates
+with backward Euler (Gear of order one) and holds the slow ramp's step to 20 us. A fast ramp that
+already misses 5% decides both figures, which are the worst of the two ramps, so the slow ramp is
+then not run. The tests run the same deck on stand-ins that settle, lag by 5.14%, stay dead, or
+start only on the fast ramp.
+
+On the rc-extracted core of commit 275b3a9 with the deck as it now stands (``signoff sim
+signoff/hohga.toml startup --corner C``, one extraction), both figures stay under 0.0003% at the
+five corners, and with the fault applied Q1's emitter current ends 73% (tt) to 99% (fast_cold)
+low after the fast ramp. The same integration settings took the five clean decks of the CI run of
+commit 9773e3a through both ramps, in five to six minutes each with ten runs sharing eight
+cores. Its five faulty decks, run through both ramps, ended their fast ramps 73% to 99% low, and
+four of them stopped on a timestep in the slow ramp, which is why a fast ramp that misses now
+ends the run.
 
 The delta-VBE cell of hohga_bias has a zero-current state, and its start-up device kicks it out.
 On the schematic of commit 8b1df99 both figures stay under 0.002% at the five corners, and with
