@@ -101,15 +101,21 @@ Findings of the design review
    * - 11
      - At 3% unit mismatch one of 30 fixed seeds fails DNL with a chance of about 8%.
      - low
-     - Size the DAC unit for 2.2% or better. Not built yet.
-     - The dac bench with 30 samples (pending).
+     - hohga_dac5's units: sg13_hv_pmos 2 um / 1 um (2 um2) in the IC2 array and sg13_hv_nmos
+       4 um / 2 um (8 um2) in the IC1 array, each under its own cascode, in common-centroid arrays
+       with dummies.
+     - The rows dnl_ic2 and dnl_ic1 (dac bench, 30 samples). ``signoff sim signoff/hohga.toml dac
+       --corner C`` on the extracted cell of commit 275b3a9 at the five corners: worst DNL
+       0.140 LSB (IC2) and 0.218 LSB (IC1), both at fast_cold, doc/hohga_dac5.rst.
    * - 12
      - At 3.0 V and V(P) near 1.33 V a cascode biased from the IBIAS diode leaves the DAC switch too
        little headroom.
      - medium
-     - A low-voltage cascode for the DAC units. Not built yet. The fixed IC2 source of the core is
-       already a low-voltage cascode.
-     - The dac and supply benches at the 3.0 V corners (dac pending).
+     - A low-voltage cascode for the DAC units, gated from the core's CASP line as the fixed IC2
+       source is, and for the IC1 array a CASN line of its own.
+     - The dac bench at the 3.0 V corners with P held at 1.31 V, on the extracted cell of commit
+       275b3a9: the IC2 unit keeps 0.42 to 0.58 V and its switch 0.20 to 0.33 V
+       (doc/hohga_dac5.rst). The supply bench of the top cell is not run yet (no top cell).
    * - 13
      - The CI budget rests on an extracted AC sweep taking under about 2 s, which was not known.
      - low
@@ -171,6 +177,13 @@ Findings of the design review
        schematic of commit 8b1df99: V(C1) - V(B1) 0.128 V (fast_hot) to 0.188 V (slow_cold), and
        0.153 to 0.180 V at tt from -40 to 85 C. The sign-off run of commit 146d362 on the
        extracted core: 0.151 V (fast_hot) to 0.208 V (slow_cold).
+   * - 18
+     - A DAC unit of 0.5 um2 mismatches by about 3.6% in current, so about 31% of runs of 30 seeds
+       hold a sample that fails DNL.
+     - medium
+     - About 2 um2 per PMOS unit and 8 um2 per NMOS unit, the sizes of finding 11.
+     - As for finding 11. The cell is 69.97 um by 70.90 um (4961 um2), a quarter of the area
+       target, mostly the two arrays with their dummy rings.
    * - 19
      - At slow_hot and code 31 the budget has no room for a replica near 0.94 IC1.
      - high
@@ -182,7 +195,8 @@ Findings of the design review
        of attempt 2 (the flat design 3.38 and 3.91 mA), search currents included (doc/q_study.rst).
        The budget table of doc/hohga_bias.rst: 3.805 mA at slow_hot on the schematic of commit
        8b1df99, about 3.97 mA at code 31 with IC2 held and 4.23 mA with the plan's 3.1 mA of IC2;
-       the DAC is not built, so code 31 is an estimate.
+       the DAC (hohga_dac5, 313 to 326 uA of its own at every code) is not joined to the core in a
+       top cell yet, so code 31 is an estimate.
    * - 20
      - A fixed share of the C1 feed cannot carry a replica that must follow IC1 over the codes.
      - high

@@ -3,15 +3,17 @@
 HOHGA is an active inductor for RF front ends on IHP SG13G2, meant to replace a 5 nH spiral in a
 small fraction of its area. Two npn13G2 HBTs gyrate a capacitance into an inductance seen between
 the port P and ground, after the circuit of Anderson, *Realizability limits, distortion, and bias
-considerations of a bipolar active inductor* (chapter 2). A 5-bit sg13_hv current DAC will trim the
-collector current of the common-emitter HBT, and the Tcl tool `hohga` sizes the circuit and picks
+considerations of a bipolar active inductor* (chapter 2). A 5-bit sg13_hv current DAC trims the
+collector currents of both HBTs on one code, and the Tcl tool `hohga` sizes the circuit and picks
 the trim code for each corner.
 
-The first cell, `hohga_core`, is drawn, laid out and run through sign-off in CI, whose verdict is
-SIGNOFF OPEN: it is not signed off. It has fixed currents for now. At tt it gives 4.90 nH at 500 MHz
-with a Q of 1.16, and L follows the corners and temperature (doc/datasheet.md). The DAC, the bias
-cell of Q1 and the top cell `hohga_ind` come later, and `signoff/pending` lists every figure and
-part not met or not built yet. Q at 500 MHz stays far below the specification's 4 (doc/q_study.rst).
+Three cells are drawn, laid out and run through sign-off in CI: `hohga_core` (the gyrator with
+its bias), `hohga_bias` (Q1's current with its temperature law, the C1 feed and clamp, placed in
+the core) and `hohga_dac5` (the trim DAC, doc/hohga_dac5.rst). The verdict is not SIGNOFF PASS:
+nothing is signed off. The core runs at its drawn currents until the top cell `hohga_ind` joins it
+to the DAC. At tt it gives 5.01 nH at 500 MHz with a Q of 1.13 (sign-off run of commit 9773e3a),
+and `signoff/pending` lists every figure and part not met or not built yet. Q at 500 MHz stays
+far below the specification's 4 (doc/q_study.rst).
 
 ## Specification
 
@@ -62,13 +64,14 @@ needs and does not contain. `.ci/run` installs the Debian packages and checks fo
     make signoff    # builds every netlist and layout from source, then runs signoff run signoff/hohga.toml
     make test       # the tests of our own benches and scripts (tclsh tests/all.tcl)
 
-Three more targets remake generated files, which are committed:
+More targets remake generated files, which are committed:
 
     make design     # sizes the core again (bin/hohga design) and rewrites tcl/hohga_core_values.tcl
     make retune     # keeps the drawn network and sets IC1 for the extracted wiring (bin/hohga retune)
     make corners    # the IC1 that gives 5 nH at every corner and crossing, into doc/corners.rst
     make svg        # redraws doc/hohga_core.svg from the schematic
-    make svg-bias   # redraws doc/hohga_bias.svg, the IC1 reference (not yet laid out)
+    make svg-bias   # redraws doc/hohga_bias.svg, the IC1 reference
+    make schematic-dac5     # rewrites xschem/hohga_dac5.sch and .sym from xschem/draw_hohga_dac5.py
     make datasheet-ngspice  # doc/datasheet.md, the core's figures over corners, temperature and supply
 
 The committed datasheet is made by the plain ngspice path; CACE is not set up yet.
