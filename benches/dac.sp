@@ -21,17 +21,17 @@ bng bench ng i=11.7u*pow((temper+273.15)/300.15, 2.29)
 
 * outputs at the edges of their working range that leave the least headroom: P at its
 * highest, B2 at its lowest
-vp p 0 1.31
-vb2 b2 0 0.72
+vp p 0 dc 1.31 ac 0
+vb2 b2 0 dc 0.72 ac 0
 vc1 c1 0 1.8
 
-* the code counts down, 31 - n from n*hold to (n + 1)*hold, each bit a square wave, so the
-* operating point is the full scale
-vd0 d0 0 pulse({vdd} 0 {hold} 2n 2n {hold - 2n} {2*hold})
-vd1 d1 0 pulse({vdd} 0 {2*hold} 2n 2n {2*hold - 2n} {4*hold})
-vd2 d2 0 pulse({vdd} 0 {4*hold} 2n 2n {4*hold - 2n} {8*hold})
-vd3 d3 0 pulse({vdd} 0 {8*hold} 2n 2n {8*hold - 2n} {16*hold})
-vd4 d4 0 pulse({vdd} 0 {16*hold} 2n 2n {16*hold - 2n} {32*hold})
+* the code counts down, 31 - n from n*hold to (n + 1)*hold, each bit a square wave; the DC value
+* of every bit is high, so the operating point is the full scale
+vd0 d0 0 dc {vdd} pulse({vdd} 0 {hold} 2n 2n {hold - 2n} {2*hold})
+vd1 d1 0 dc {vdd} pulse({vdd} 0 {2*hold} 2n 2n {2*hold - 2n} {4*hold})
+vd2 d2 0 dc {vdd} pulse({vdd} 0 {4*hold} 2n 2n {4*hold - 2n} {8*hold})
+vd3 d3 0 dc {vdd} pulse({vdd} 0 {8*hold} 2n 2n {8*hold - 2n} {16*hold})
+vd4 d4 0 dc {vdd} pulse({vdd} 0 {16*hold} 2n 2n {16*hold - 2n} {32*hold})
 
 xdut vdd 0 pb casp ng d4 d3 d2 d1 d0 p b2 c1 hohga_dac5
 
@@ -70,6 +70,31 @@ let ic1_unit_vds_v = v(xdut.s1_0)[39]
 let ic1_cascode_vds_v = v(xdut.g1_0)[39] - v(xdut.s1_0)[39]
 let ic1_switch_vds_v = v(b2)[39] - v(xdut.g1_0)[39]
 print ic2_unit_vsd_v ic2_cascode_vsd_v ic2_switch_vsd_v ic1_unit_vds_v ic1_cascode_vds_v ic1_switch_vds_v
+
+* capacitance at P and at B2 at 500 MHz, one port at a time, at code 31 and at code 0: the
+* switches that are on join their group's nodes to the output
+alter vp ac = 1
+ac lin 1 500meg 500meg
+let p_capacitance_ff = -imag(i(vp))/(2*pi*500e6)*1e15
+print p_capacitance_ff
+alter vp ac = 0
+alter vb2 ac = 1
+ac lin 1 500meg 500meg
+let b2_capacitance_ff = -imag(i(vb2))/(2*pi*500e6)*1e15
+print b2_capacitance_ff
+alter vd0 dc = 0
+alter vd1 dc = 0
+alter vd2 dc = 0
+alter vd3 dc = 0
+alter vd4 dc = 0
+ac lin 1 500meg 500meg
+let b2_capacitance_code0_ff = -imag(i(vb2))/(2*pi*500e6)*1e15
+print b2_capacitance_code0_ff
+alter vb2 ac = 0
+alter vp ac = 1
+ac lin 1 500meg 500meg
+let p_capacitance_code0_ff = -imag(i(vp))/(2*pi*500e6)*1e15
+print p_capacitance_code0_ff
 
 * the table for the post script, in a plot of its own so that the code is its scale
 setplot new

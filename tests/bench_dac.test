@@ -39,6 +39,18 @@ test dac-bench-headroom {drops of a stand-in with set values} -body {
         [near [dict get $v ic1_cascode_vds_v] 0.25 1e-6] [near [dict get $v ic1_switch_vds_v] 0.17 1e-6]
 } -result {1 1 1 1 1 1}
 
+# 100 fF from P and 50 fF from B2 in the stand-in, and 200 fF more at B2 through a switch on D4;
+# the leaks beside them add only to the real part. The switch's junction adds a few fF at both
+# codes and its gate some 30 fF while on, so B2 is 250 to 300 fF at code 31 and 50 to 60 fF at
+# code 0.
+test dac-bench-capacitance {the capacitance at each output, one port driven at a time, at both ends of the code} -body {
+    set v [run_dac dac_binary]
+    set high [dict get $v b2_capacitance_ff]
+    set low [dict get $v b2_capacitance_code0_ff]
+    list [near [dict get $v p_capacitance_ff] 100 1e-4] [near [dict get $v p_capacitance_code0_ff] 100 1e-4] \
+        [expr {$high > 250 && $high < 300}] [expr {$low > 50 && $low < 60}]
+} -result {1 1 1 1}
+
 # the MSB weighs 16.5 units: the 15 to 16 step is 0.476190 LSB wide of the mark, as in dac-hand-table
 test dac-bench-heavy-msb {half a unit on the IC2 MSB gives 0.4762 LSB at the 15 to 16 step} -body {
     set v [run_dac dac_heavy_msb]

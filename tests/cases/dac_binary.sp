@@ -7,11 +7,17 @@ bc C1 VSS i=12u*(16*(1 - v(D4)/v(VDD)) + 8*(1 - v(D3)/v(VDD)) + 4*(1 - v(D2)/v(V
 rpb PB VSS 1meg
 rcasp CASP VSS 1meg
 rng NG VSS 1meg
-* the one-unit groups' inner nodes at set drops, and a leak on each output
+* the one-unit groups' inner nodes at set drops, and a leak and a capacitance on each output
 vs2 VDD S2_0 0.5
 vg2 S2_0 G2_0 0.7
 vs1 S1_0 VSS 0.3
 vg1 G1_0 S1_0 0.25
 rp P VSS 10meg
 rb2 B2 VSS 500k
+cp P VSS 100f
+cb2 B2 VSS 50f
+* 200 fF more at B2 while D4 is high, through an NMOS switch
+xswitch B2 D4 extra VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=1
+cextra extra VSS 200f
+rextra extra VSS 1g
 .ends
