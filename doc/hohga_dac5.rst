@@ -283,6 +283,49 @@ them, since every off bit is dumped.
 These are the drops of the one-unit group at code 31 with P at 1.31 V and B2 at 0.72 V. The IC1
 switch drops 4 to 26 mV.
 
+The bench also drives P and B2 in turn with a 500 MHz AC source at code 31 and at code 0. On the
+extracted cell without mismatch (``signoff sim signoff/hohga.toml dac --corner C --samples 0``,
+the deck of commit ea7e67c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - P at code 0 (fF)
+     - P at code 31 (fF)
+     - B2 at code 0 (fF)
+     - B2 at code 31 (fF)
+   * - tt
+     - 43
+     - 63
+     - 52
+     - 368
+   * - slow_cold
+     - 44
+     - 56
+     - 52
+     - 363
+   * - slow_hot
+     - 44
+     - 76
+     - 52
+     - 369
+   * - fast_cold
+     - 42
+     - 54
+     - 51
+     - 368
+   * - fast_hot
+     - 43
+     - 123
+     - 51
+     - 373
+
+A switch that is on joins its group node, the drains of its cascodes and the sources of both
+switches, to the output. At B2 that is about 10 fF a unit, so B2 carries 316 fF more at code 31
+than at code 0, about 13% of Cb2 (40.77 um square). At fast_hot the IC2 switches have the least
+drop (0.20 V), and P sees twice the capacitance of the other corners at code 31.
+
 Spans for the top cell
 ----------------------
 
@@ -296,3 +339,8 @@ M_e1 of 28 to 30 fingers therefore covers the four corners other than slow_hot, 
 in the region where the extracted core is unstable (signoff/pending, rin_min). The feed of C1 must
 then deliver IC1's full scale, about 60 law units, which is about 1.0 mA at 85 C, and the supply
 budget at slow_hot has to be closed with the top cell's fixed IC2.
+
+The IC1 array's capacitance at B2 rises with the code, by about 10 fF for each unit switched to
+B2, while each unit adds about 1/45 of IC1 at mid-range. The rising capacitance works against the
+step, so the top cell's sizing has to include it, with the mean at B2 in Cb2 and the span of the
+trim checked with the array's capacitance at both ends of the code.
