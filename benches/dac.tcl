@@ -10,7 +10,7 @@ if {[catch {
     set lines {}
     foreach array {ic2 ic1} {
         set moving [hohga::dac_settling [dict get $table $array] [dict get $table ${array}_half]]
-        if {$moving > 0.01} {
+        if {$moving > 0.05} {
             error [format "dac: %s still moves by %.3f LSB at the end of a hold" $array $moving]
         }
         set figures [hohga::dac_figures [dict get $table $array]]

@@ -278,14 +278,15 @@ commit 146d362):
    * - total
      - 3.805
 
-At code 31 the IC2 array draws its full scale and the IC1 array adds to the feed. Neither is built
-yet. On the schematic slow_hot gives 5.62 nH at 500 MHz at these currents; 5.0 nH needs about
-(5.62/5.0)^(1/0.49) = 1.27 times IC1, so the feed grows by about 0.17 mA. With the IC2 array's
-full scale of the plan (IC2 3.1 mA, 0.26 mA over today's fixed part) the total would be about
-4.23 mA, over the 4 mA of the idd row. The DAC therefore has to take most of its span on IC1 with
-IC2 near today's 2.84 mA (3.97 mA at code 31), or the cell has to give up current, for example
-one of its four IBIAS copies. No negative admittance of the Q study is in the core, so none is in
-the table.
+The trim DAC draws 313 to 326 uA of its own at every code (doc/hohga_dac5.rst, the dac bench on the
+extracted cell of commit 275b3a9), since it dumps the off bits of its IC2 array to VSS, and the off
+bits of its IC1 array go to C1, whose feed must then carry IC1's full scale. On the schematic
+slow_hot gives 5.62 nH at 500 MHz at these currents; 5.0 nH needs about (5.62/5.0)^(1/0.49) = 1.27
+times IC1, so the feed grows by about 0.17 mA. With today's fixed IC2 of 2.84 mA the total would be
+about 3.805 + 0.32 + 0.17 = 4.3 mA, over the 4 mA of the idd row, so the top cell has to lower the
+fixed part of IC2 by about 0.3 mA (IC2 from about 2.5 mA at code 0 to 2.8 mA at code 31), or the
+cell has to give up current, for example one of its four IBIAS copies. No negative admittance of
+the Q study is in the core, so none is in the table.
 
 The cell is laid out in 117 um x 110.7 um (12,950 um2), most of it the HBT arrays under cc1, and
 placed beside the core, which makes hohga_core 198 um x 111 um (21,960 um2).
@@ -295,6 +296,6 @@ Open
 
 The mismatch row misses on the extracted cell (0.0897 against 0.08). At slow_hot the law's IC1
 makes the extracted core oscillate, which the trim and a change of the core for the hot corners
-must settle. The budget at code 31 closes only if the DAC keeps IC2 near its fixed part. The
+must settle. The budget at code 31 closes only with a lower fixed part of IC2 in the top cell. The
 corner table (doc/corners.rst) and the datasheet (doc/datasheet.md) were made on the core before
 the cell and are not rerun.

@@ -154,12 +154,14 @@ The dac bench
 
 ``benches/dac.sp`` runs the cell alone. PB and CASP come from the core's diodes at 20 uA, and NG
 from an M_e1 finger fed by a current that follows T^2.29 from 11.7 uA at 27 C. P is held at 1.31 V
-and B2 at 0.72 V, the edges of their working range that leave the least headroom, and C1 at
-1.8 V. The code counts down from 31 to 0 in a transient, 200 ns a code, because a DC sweep needed
-gmin stepping at almost every code on the extracted cell and took minutes a run. The post script
+and B2 at 0.72 V, the edges of their working range that leave the least headroom, and C1 at 1.8 V.
+The code counts down from 31 to 0 in a transient, 200 ns a code, because a DC sweep needed gmin
+stepping at almost every code on the extracted cell and took minutes a run. The post script
 ``benches/dac.tcl`` reads the currents at the end of each hold and halfway through it, refuses the
-run when any current still moves by more than 0.01 LSB, and prints the DNL (endpoint LSB), INL,
-LSB and span of each array. ``hohga::dac_figures`` does the arithmetic (tests/dac.test).
+run when any current still moves by more than 0.05 LSB, a tenth of the rows' limit, and prints the
+DNL (endpoint LSB), INL, LSB and span of each array. ``hohga::dac_figures`` does the arithmetic
+(tests/dac.test). In the runs below the IC1 currents move by at most 0.007 LSB in the second half
+of a hold, and those of the IC2 array by 0.0003 LSB.
 
 The first form of the deck swept the code in a DC analysis. Run with plain ngspice on sample 1 at
 tt of the extracted cell of commit 275b3a9, it and the transient agree within 0.0003 LSB at every

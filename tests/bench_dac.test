@@ -79,16 +79,26 @@ test dac-bench-no-table {the post script fails where the run left no table} -bod
     list $code $message
 } -match glob -result {1 {dac: no table at *}}
 
-# code 9 of IC1 is 0.18 uA short of its settled 108 uA halfway through its hold, 0.015 LSB
-test dac-bench-unsettled {the post script refuses a table whose currents still move} -body {
-    set folder [file join $::root build tests dac_unsettled]
+# code 9 of IC1 is 0.612 uA short of its settled 108 uA halfway through its hold, 0.051 LSB, just
+# past the 0.05 LSB that the post script allows; 0.588 uA (0.049 LSB) passes
+proc run_post {case} {
+    set folder [file join $::root build tests dac_$case]
     file delete -force $folder
     file mkdir $folder
-    file copy [file join $::root tests cases dac_table_unsettled.txt] [file join $folder dac_currents.txt]
+    file copy [file join $::root tests cases dac_table_$case.txt] [file join $folder dac_currents.txt]
     set ::env(SIGNOFF_DIR) $folder
     set code [catch {exec tclsh [file join $::root benches dac.tcl]} message]
     unset ::env(SIGNOFF_DIR)
     list $code $message
-} -result {1 {dac: ic1 still moves by 0.015 LSB at the end of a hold}}
+}
+
+test dac-bench-unsettled {the post script refuses a table whose currents still move} -body {
+    run_post unsettled
+} -result {1 {dac: ic1 still moves by 0.051 LSB at the end of a hold}}
+
+test dac-bench-nearly-settled {a table that moves by 0.049 LSB is read} -body {
+    lassign [run_post nearly_settled] code output
+    list $code [regexp {ic1_settling_lsb = 0.0490} $output] [regexp {dnl_ic1_lsb = 0.0000} $output]
+} -result {0 1 1}
 
 cleanupTests

@@ -82,20 +82,21 @@ test dac-flat {a table that does not rise from code 0 to 31 is refused} -body {
     hohga::dac_figures [lreverse [stepped 0]]
 } -returnCodes error -match glob -result {dac: the current at code 31 is not above that at code 0*}
 
-# settling: the half-hold currents of a 1 uA a code ramp with code 9 off by 0.0099 and 0.0101 LSB
+# settling: the half-hold currents of a 1 uA a code ramp with code 9 off by 0.0499 and 0.0501 LSB,
+# either side of the 0.05 LSB that benches/dac.tcl allows
 proc offset_at_nine {lsb_fraction} {
     set settled [stepped 0]
     set half [lreplace $settled 9 9 [expr {[lindex $settled 9] - $lsb_fraction*1e-6}]]
     format %.4f [hohga::dac_settling $settled $half]
 }
 
-test dac-settling-under {0.0099 LSB of movement reads as such} -body {
-    offset_at_nine 0.0099
-} -result 0.0099
+test dac-settling-under {0.0499 LSB of movement reads as such} -body {
+    offset_at_nine 0.0499
+} -result 0.0499
 
-test dac-settling-past {0.0101 LSB of movement, either sign} -body {
-    list [offset_at_nine 0.0101] [offset_at_nine -0.0101]
-} -result {0.0101 0.0101}
+test dac-settling-past {0.0501 LSB of movement, either sign} -body {
+    list [offset_at_nine 0.0501] [offset_at_nine -0.0501]
+} -result {0.0501 0.0501}
 
 test dac-settling-short {31 half-hold currents are refused} -body {
     hohga::dac_settling [stepped 0] [lrange [stepped 0] 1 end]

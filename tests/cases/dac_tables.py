@@ -29,9 +29,11 @@ cases = {
     "short": table(good[:31]),
     "garbled": table(garbled),
     "no_ic1": table([(code, values(code, False)) for code in range(32)], ("ic2", "ic2_half", "ic1_half")),
-    # code 9 of IC1 still 0.015 LSB (0.18 uA) short halfway through its hold
-    "unsettled": table([(code, values(code, ic1_half=code * 12e-6 - (0.18e-6 if code == 9 else 0)))
+    # code 9 of IC1 still 0.051 LSB (0.612 uA) and 0.049 LSB (0.588 uA) short halfway through its hold
+    "unsettled": table([(code, values(code, ic1_half=code * 12e-6 - (0.612e-6 if code == 9 else 0)))
                         for code in range(32)]),
+    "nearly_settled": table([(code, values(code, ic1_half=code * 12e-6 - (0.588e-6 if code == 9 else 0)))
+                             for code in range(32)]),
 }
 for name, text in cases.items():
     with open(f"dac_table_{name}.txt", "w") as stream:
