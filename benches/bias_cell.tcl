@@ -228,12 +228,12 @@ puts [format "mismatch, %d samples at tt, 27 C: mean %s uA, sigma %s uA (%.2f%%)
     [microamps [dict get $spread high]] [expr {100*[dict get $spread worst]/[dict get $spread mean]}]]
 if {$split} {
     foreach {group pattern} {
-        "delta-VBE unit npn (4)" {^xqptat_unit}
-        "delta-VBE eight npn (32)" {^xqptat_eight_}
-        "divider npn at IBIAS (16)" {^xqloop_bias_}
-        "divider npn at I_P (16)" {^xqloop_ptat_}
-        "divider npn at I_N (16)" {^xqloop_difference_}
-        "divider npn at I_out/31 (16)" {^xqloop_out_}
+        "delta-VBE unit npn (8)" {^xqptat_unit}
+        "delta-VBE eight npn (64)" {^xqptat_eight_}
+        "divider npn at IBIAS (32)" {^xqloop_bias_}
+        "divider npn at I_P (32)" {^xqloop_ptat_}
+        "divider npn at I_N (32)" {^xqloop_difference_}
+        "divider npn at I_out/31 (32)" {^xqloop_out_}
         "VBE npn" {^xqvbe$}
         "rail npn" {^xqrail_}
         "MOS" {^x[mn]}

@@ -74,15 +74,15 @@ The reference
 The cell computes I_lo = IBIAS I_P/I_N with I_P = dVBE/R and I_N = VBE/(5 R) - I_P, so k = 5, set
 by the ratio of two strings of one rppd unit (4 and 20 units).
 
-* A delta-VBE cell of 4 unit npn13G2 against 32 gives I_P. The 36 devices form one array with the
-  four units at its centre. NMOS cascodes hold every npn collector about one VBE above its
+* A delta-VBE cell of 8 unit npn13G2 against 64 gives I_P. The 72 devices form one array with the
+  eight units at its centre. NMOS cascodes hold every npn collector about one VBE above its
   emitter, because the kit models avalanche, which at 2 V adds a few percent to a collector
   current and more when hot. That is also why k moves from the study's 4.54 to about 4.9 (5
   costs 0.2%).
 * A unit npn at IBIAS with an NMOS follower across the 20-unit string gives I_C = VBE/(5 R), and
   a PMOS mirror takes I_P from it, so that its diode carries I_N.
-* A translinear loop of four junctions, each 16 unit instances in one common-centroid array of
-  64, gives IBIAS I_P/I_N into the PMOS diode on PG, and a PMOS copy puts it into the NMOS diode
+* A translinear loop of four junctions, each 32 unit instances in one common-centroid array of
+  128, gives IBIAS I_P/I_N into the PMOS diode on PG, and a PMOS copy puts it into the NMOS diode
   on NG. Two 1 pF capacitors hold the loops stable (they ring at 0.1 pF and settle at 0.2 pF in
   transient kicks; no loop-gain analysis was made).
 * A start-up senses the I_P sink's gate and kicks the PTAT mirror until it conducts. Without the
@@ -141,40 +141,39 @@ Mismatch
 The kit gives every npn13G2 instance a 10% area sigma whatever its Nx, so only more unit
 instances help. A first cell with one unit against eight and eight instances per divider junction
 gave a sigma of 11.3% over 30 samples, 7.5% of it from the single unit. With 4 against 32 and 16
-per junction, the same bench on commit 8b1df99 gives a mean of 362.0 uA and a sigma of 7.54% (312
-to 443 uA). Switching the mismatch on one group at a time:
+per junction the bench on commit 8b1df99 gave 7.54%, 3.42% of it from the four units, and the
+extracted cell missed the row below (0.0897 in the sign-off run of commit 146d362). The cell now
+has 8 against 64 and 32 per junction, and ``tclsh benches/bias_cell.tcl split`` gives a mean of
+365.7 uA and a sigma of 4.28% (325.4 to 397.0 uA). Switching the mismatch on one group at a time:
 
 .. list-table::
    :header-rows: 1
 
    * - group
      - sigma
-   * - delta-VBE units (4)
-     - 3.42%
-   * - delta-VBE eight (32)
-     - 1.31%
-   * - divider junctions (16 each)
-     - 2.01%, 2.01%, 2.17%, 2.17%
+   * - delta-VBE units (8)
+     - 2.88%
+   * - delta-VBE eight (64)
+     - 0.93%
+   * - divider junctions (32 each)
+     - 1.85%, 1.85%, 1.67%, 1.67%
    * - MOS
      - 1.98%
    * - VBE npn, rail npn, rppd
      - 0.70%, 0.27%, 0.48%
 
-The groups add up to about 6.0% in quadrature, and the whole cell gives 7.5%, because I_N is a
-difference of two currents: a draw that raises I_P also lowers I_N, which gives the spread a long
-upper tail (the worst sample is 22% above the mean).
+The groups add up to about 5.1% in quadrature and the whole cell gives 4.3%; with 30 samples a
+sigma is known to about 13%. I_N is a difference of two currents, so a draw that raises I_P also
+lowers I_N; the worst sample is now 11.0% from the mean, against 22% with the smaller arrays.
 
 L moves about 0.49 times as IC1 (the schematic at tt with M_e1 at 19, 21 and 23 fingers gave
-4.764, 4.512 and 4.339 nH), so 7.5% of IC1 is about 3.7% of L, beside 2.7% from Q2's own area
+4.764, 4.512 and 4.339 nH), so 4.3% of IC1 is about 2.1% of L, beside 2.7% from Q2's own area
 mismatch (design review, finding 21). A die at 3 sigma must stay inside the 4 to 6 nH band after
 the trim, which the trim cannot correct per die, with the law's 3.6% (1.8% of L) and half a trim
 step beside it: that allows 10% of IC1, and the row ``bias_spread`` holds the sigma over the mean
 to 8% over 30 samples, to leave room for the extraction. ``signoff sim signoff/hohga.toml bias
---schematic`` on commit 8b1df99 gives 0.0754, and the sign-off run of commit 146d362 on the
-extracted cell gives 0.0897, so the row is not met and stands on the pending list. The draws differ
-between the two netlists, and with 30 samples a sigma is known to about 13%. By the groups above,
-8 units against 64 in the delta-VBE pair would bring the quadrature sum from about 6.0% to 5.4%,
-which is not simulated.
+--schematic`` gives 0.0428 and the same bench on the extracted cell 0.0427, so the row is met on
+both. The draws differ between the two netlists.
 
 C1 feed and clamp
 -----------------
@@ -288,14 +287,13 @@ fixed part of IC2 by about 0.3 mA (IC2 from about 2.5 mA at code 0 to 2.8 mA at 
 cell has to give up current, for example one of its four IBIAS copies. No negative admittance of
 the Q study is in the core, so none is in the table.
 
-The cell is laid out in 117 um x 110.7 um (12,950 um2), most of it the HBT arrays under cc1, and
-placed beside the core, which makes hohga_core 198 um x 111 um (21,960 um2).
+The cell is laid out in 117 um x 167.6 um (19,600 um2), most of it the HBT arrays, whose upper half
+lies under cc1, and placed beside the core, which makes hohga_core 198 um x 168 um (33,250 um2).
 
 Open
 ----
 
-The mismatch row misses on the extracted cell (0.0897 against 0.08). At slow_hot the law's IC1
-makes the extracted core oscillate, which the trim and a change of the core for the hot corners
-must settle. The budget at code 31 closes only with a lower fixed part of IC2 in the top cell. The
-corner table (doc/corners.rst) and the datasheet (doc/datasheet.md) were made on the core before
-the cell and are not rerun.
+At slow_hot the law's IC1 makes the extracted core oscillate, which the trim and a change of the
+core for the hot corners must settle. The budget at code 31 closes only with a lower fixed part of
+IC2 in the top cell. The corner table (doc/corners.rst) and the datasheet (doc/datasheet.md) were
+made on the core before the cell and are not rerun.

@@ -1,9 +1,9 @@
 """Layout of hohga_bias, the PTAT bias of the gyrator, with every device and net read from its netlist.
 
-Devices sit in horizontal rows: eight rows of HBTs (the translinear 8 x 8 array, the delta-VBE 6 x 6
-array and the single HBTs), then rows of MOS and rppd strings. Every terminal rises on Metal3 to a
-Metal4 track of its net that runs along the row, and the tracks of a net meet its Metal3 trunk in a
-channel at the left edge, where the ports are. The three MIM capacitors lie on top.
+Devices sit in horizontal rows: sixteen rows of HBTs (the translinear 16 x 8 array, the delta-VBE
+12 x 6 array and the single HBTs), then rows of MOS and rppd strings. Every terminal rises on Metal3
+to a Metal4 track of its net that runs along the row, and the tracks of a net meet its Metal3 trunk
+in a channel at the left edge, where the ports are. The three MIM capacitors lie on top.
 Run as klayout -zz -r hohga_bias.py -rd netlist=X.spice -rd output=Y.gds.
 """
 
@@ -135,14 +135,15 @@ def hbt(name, x, y, row):
     row.pin(substrate_net, x_tie, tie_box.bottom, tie_box.top, tie_box.width())
 
 
-def translinear_pattern():
-    """8 x 8 groups (0 bias, 1 ptat, 2 difference, 3 out): the left half holds every group once in each
-    half row, and the right half is its image through the centre, so every group has the array's centroid."""
-    pattern = [[None] * 8 for _ in range(8)]
-    for r in range(8):
-        for c in range(4):
+def translinear_pattern(rows=16, columns=8):
+    """rows x columns groups (0 bias, 1 ptat, 2 difference, 3 out): the left half holds every group once
+    in each half row, and the right half is its image through the centre, so every group has the array's
+    centroid."""
+    pattern = [[None] * columns for _ in range(rows)]
+    for r in range(rows):
+        for c in range(columns // 2):
             pattern[r][c] = (r + c) % 4
-            pattern[7 - r][7 - c] = pattern[r][c]
+            pattern[rows - 1 - r][columns - 1 - c] = pattern[r][c]
     return pattern
 
 
@@ -158,21 +159,22 @@ def hbt_centre(r, c):
     return c * pitch_x + HBT_RING_GAP / 2 - unit_ring.left, r * pitch_y + HBT_RING_GAP / 2 - unit_ring.bottom
 
 
-hbt_rows = [new_row(r * pitch_y, (r + 1) * pitch_y) for r in range(8)]
+hbt_rows = [new_row(r * pitch_y, (r + 1) * pitch_y) for r in range(16)]
 
 loop_groups = [[name for name in devices if name.startswith("xqloop_%s_" % kind)] for kind in ("bias", "ptat", "difference", "out")]
 for r, line in enumerate(translinear_pattern()):
     for c, kind in enumerate(line):
         hbt(loop_groups[kind].pop(), *hbt_centre(r, c), hbt_rows[r])
 
-# delta-VBE array right of it, the four units in the middle; the single HBTs fill the rows above and below
+# delta-VBE array right of it, the eight units in the middle; the single HBTs fill the rows above and below
 units = group("xqptat_unit")
 eights = [name for name in devices if name.startswith("xqptat_eight_")]
-for r in range(1, 7):
+for r in range(2, 14):
     for c in range(8, 14):
-        unit = r in (3, 4) and c in (10, 11)
+        unit = 6 <= r <= 9 and c in (10, 11)
         hbt((units if unit else eights).pop(), *hbt_centre(r, c), hbt_rows[r])
-for r, c, name in ((0, 8, "xqvbe"), (0, 9, "xqrail_upper"), (0, 10, "xqrail_lower"), (7, 8, "xqrep_upper"), (7, 9, "xqrep_lower")):
+for r, c, name in ((0, 8, "xqvbe"), (0, 9, "xqrail_upper"), (0, 10, "xqrail_lower"), (15, 8, "xqrep_upper"),
+                   (15, 9, "xqrep_lower")):
     hbt(name, *hbt_centre(r, c), hbt_rows[r])
 if any(loop_groups) or units or eights:
     raise ValueError("HBTs left over")
@@ -369,9 +371,11 @@ for parts in mos_rows:
     bottom = mos_bands[-1].top
 
 
-# Capacitors: Cc1 over the translinear array and the first MOS row, Cloop and Cvbe side by side over
-# the rows above it. Each top plate comes down through an island left of its plate onto a track of its
-# net, and the track is drawn out to wherever the island stands.
+# Capacitors: Cc1 over the upper half of the HBT rows and the first MOS row, Cloop and Cvbe side by
+# side over the rows above it. Each top plate comes down through an island left of its plate onto a
+# track of its net, and the track is drawn out to wherever the island stands. Cc1 stays level with the
+# first MOS row rather than the foot of the cell: all three islands stand at the same x, and a lower
+# Cc1 would bring its TopMetal1 strap down past Cloop's island.
 
 def cap(name, x, y):
     """cmim with its Metal5 plate's lower left corner at (x, y): (plate, top plate)."""
@@ -380,7 +384,7 @@ def cap(name, x, y):
     return sheet.boxes(inst, "Metal5")[0], sheet.boxes(inst, "TopMetal1")[0]
 
 
-caps = {"xcc1": cap("xcc1", 0.0, 0.0)}
+caps = {"xcc1": cap("xcc1", 0.0, hbt_rows[8].bottom)}
 upper_y = snap(caps["xcc1"][0].top + PLATE_GAP)
 caps["xcloop"] = cap("xcloop", 0.0, upper_y)
 caps["xcvbe"] = cap("xcvbe", snap(caps["xcloop"][0].right + PLATE_GAP), upper_y)

@@ -10,7 +10,7 @@ T {@name  @model
 w=@w l=@l ng=@ng m=@m} 435 -1092 0 0 0.2 0.2 {name=nptat_cascode layer=13}
 T {rptat_1 to 4
 @model w=@w l=@l} 1220 -680 0 0 0.25 0.25 {name=rptat_1}
-T {qptat_eight_1 to 8, 4 units each
+T {qptat_eight_1 to 8, 8 units each
 @model Nx=@Nx} 600 -770 0 0 0.25 0.25 {name=qptat_eight_1}
 T {@name  @model
 w=@w l=@l ng=@ng m=@m} 1535 -1092 0 0 0.2 0.2 {name=nvbe_cascode layer=13}
@@ -26,13 +26,13 @@ T {@name  @model
 w=@w l=@l ng=@ng m=@m} 2735 -1092 0 0 0.2 0.2 {name=nloop_cascode layer=13}
 T {@name  @model
 w=@w l=@l ng=@ng m=@m} 5685 -1092 0 0 0.2 0.2 {name=nloop_out_cascode layer=13}
-T {qloop_ptat_1 to 8, 2 units each
+T {qloop_ptat_1 to 8, 4 units each
 @model Nx=@Nx} 3100 -1105 0 0 0.25 0.25 {name=qloop_ptat_1}
-T {qloop_bias_1 to 8, 2 units each
+T {qloop_bias_1 to 8, 4 units each
 @model Nx=@Nx} 3100 -705 0 0 0.25 0.25 {name=qloop_bias_1}
-T {qloop_difference_1 to 8, 2 units each
+T {qloop_difference_1 to 8, 4 units each
 @model Nx=@Nx} 4950 -1105 0 0 0.25 0.25 {name=qloop_difference_1}
-T {qloop_out_1 to 8, 2 units each
+T {qloop_out_1 to 8, 4 units each
 @model Nx=@Nx} 4950 -705 0 0 0.25 0.25 {name=qloop_out_1}
 T {hohga_bias: IC1 reference} -300 -1900 0 0 0.6 0.6 {}
 T {I_P = dVBE/R, I_N = VBE/(5 R) - I_P, I_out = 36 IBIAS I_P/I_N} -300 -1800 0 0 0.4 0.4 {}
@@ -588,7 +588,7 @@ model=sg13_hv_nmos
 spiceprefix=x
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 150 -850 0 0 {name=qptat_unit[3:0]
+C {sg13g2_pr/npn13G2.sym} 150 -850 0 0 {name=qptat_unit[7:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
@@ -602,49 +602,49 @@ model=sg13_hv_nmos
 spiceprefix=x
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 400 -850 0 0 {name=qptat_eight_1[3:0]
+C {sg13g2_pr/npn13G2.sym} 400 -850 0 0 {name=qptat_eight_1[7:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 500 -850 0 0 {name=qptat_eight_2[3:0]
+C {sg13g2_pr/npn13G2.sym} 500 -850 0 0 {name=qptat_eight_2[7:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 600 -850 0 0 {name=qptat_eight_3[3:0]
+C {sg13g2_pr/npn13G2.sym} 600 -850 0 0 {name=qptat_eight_3[7:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 700 -850 0 0 {name=qptat_eight_4[3:0]
+C {sg13g2_pr/npn13G2.sym} 700 -850 0 0 {name=qptat_eight_4[7:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 800 -850 0 0 {name=qptat_eight_5[3:0]
+C {sg13g2_pr/npn13G2.sym} 800 -850 0 0 {name=qptat_eight_5[7:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 900 -850 0 0 {name=qptat_eight_6[3:0]
+C {sg13g2_pr/npn13G2.sym} 900 -850 0 0 {name=qptat_eight_6[7:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 1000 -850 0 0 {name=qptat_eight_7[3:0]
+C {sg13g2_pr/npn13G2.sym} 1000 -850 0 0 {name=qptat_eight_7[7:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 1100 -850 0 0 {name=qptat_eight_8[3:0]
+C {sg13g2_pr/npn13G2.sym} 1100 -850 0 0 {name=qptat_eight_8[7:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
@@ -1012,145 +1012,145 @@ l=26e-6
 m=1
 spiceprefix=x
 }
-C {sg13g2_pr/npn13G2.sym} 2900 -750 0 0 {name=qloop_bias_1[1:0]
+C {sg13g2_pr/npn13G2.sym} 2900 -750 0 0 {name=qloop_bias_1[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3000 -750 0 0 {name=qloop_bias_2[1:0]
+C {sg13g2_pr/npn13G2.sym} 3000 -750 0 0 {name=qloop_bias_2[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3100 -750 0 0 {name=qloop_bias_3[1:0]
+C {sg13g2_pr/npn13G2.sym} 3100 -750 0 0 {name=qloop_bias_3[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3200 -750 0 0 {name=qloop_bias_4[1:0]
+C {sg13g2_pr/npn13G2.sym} 3200 -750 0 0 {name=qloop_bias_4[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3300 -750 0 0 {name=qloop_bias_5[1:0]
+C {sg13g2_pr/npn13G2.sym} 3300 -750 0 0 {name=qloop_bias_5[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3400 -750 0 0 {name=qloop_bias_6[1:0]
+C {sg13g2_pr/npn13G2.sym} 3400 -750 0 0 {name=qloop_bias_6[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3500 -750 0 0 {name=qloop_bias_7[1:0]
+C {sg13g2_pr/npn13G2.sym} 3500 -750 0 0 {name=qloop_bias_7[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3600 -750 0 0 {name=qloop_bias_8[1:0]
+C {sg13g2_pr/npn13G2.sym} 3600 -750 0 0 {name=qloop_bias_8[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 2900 -1200 0 0 {name=qloop_ptat_1[1:0]
+C {sg13g2_pr/npn13G2.sym} 2900 -1200 0 0 {name=qloop_ptat_1[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3000 -1200 0 0 {name=qloop_ptat_2[1:0]
+C {sg13g2_pr/npn13G2.sym} 3000 -1200 0 0 {name=qloop_ptat_2[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3100 -1200 0 0 {name=qloop_ptat_3[1:0]
+C {sg13g2_pr/npn13G2.sym} 3100 -1200 0 0 {name=qloop_ptat_3[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3200 -1200 0 0 {name=qloop_ptat_4[1:0]
+C {sg13g2_pr/npn13G2.sym} 3200 -1200 0 0 {name=qloop_ptat_4[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3300 -1200 0 0 {name=qloop_ptat_5[1:0]
+C {sg13g2_pr/npn13G2.sym} 3300 -1200 0 0 {name=qloop_ptat_5[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3400 -1200 0 0 {name=qloop_ptat_6[1:0]
+C {sg13g2_pr/npn13G2.sym} 3400 -1200 0 0 {name=qloop_ptat_6[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3500 -1200 0 0 {name=qloop_ptat_7[1:0]
+C {sg13g2_pr/npn13G2.sym} 3500 -1200 0 0 {name=qloop_ptat_7[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 3600 -1200 0 0 {name=qloop_ptat_8[1:0]
+C {sg13g2_pr/npn13G2.sym} 3600 -1200 0 0 {name=qloop_ptat_8[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 4750 -1200 0 0 {name=qloop_difference_1[1:0]
+C {sg13g2_pr/npn13G2.sym} 4750 -1200 0 0 {name=qloop_difference_1[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 4850 -1200 0 0 {name=qloop_difference_2[1:0]
+C {sg13g2_pr/npn13G2.sym} 4850 -1200 0 0 {name=qloop_difference_2[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 4950 -1200 0 0 {name=qloop_difference_3[1:0]
+C {sg13g2_pr/npn13G2.sym} 4950 -1200 0 0 {name=qloop_difference_3[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5050 -1200 0 0 {name=qloop_difference_4[1:0]
+C {sg13g2_pr/npn13G2.sym} 5050 -1200 0 0 {name=qloop_difference_4[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5150 -1200 0 0 {name=qloop_difference_5[1:0]
+C {sg13g2_pr/npn13G2.sym} 5150 -1200 0 0 {name=qloop_difference_5[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5250 -1200 0 0 {name=qloop_difference_6[1:0]
+C {sg13g2_pr/npn13G2.sym} 5250 -1200 0 0 {name=qloop_difference_6[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5350 -1200 0 0 {name=qloop_difference_7[1:0]
+C {sg13g2_pr/npn13G2.sym} 5350 -1200 0 0 {name=qloop_difference_7[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5450 -1200 0 0 {name=qloop_difference_8[1:0]
+C {sg13g2_pr/npn13G2.sym} 5450 -1200 0 0 {name=qloop_difference_8[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
@@ -1165,49 +1165,49 @@ model=sg13_hv_nmos
 spiceprefix=x
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 4750 -750 0 0 {name=qloop_out_1[1:0]
+C {sg13g2_pr/npn13G2.sym} 4750 -750 0 0 {name=qloop_out_1[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 4850 -750 0 0 {name=qloop_out_2[1:0]
+C {sg13g2_pr/npn13G2.sym} 4850 -750 0 0 {name=qloop_out_2[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 4950 -750 0 0 {name=qloop_out_3[1:0]
+C {sg13g2_pr/npn13G2.sym} 4950 -750 0 0 {name=qloop_out_3[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5050 -750 0 0 {name=qloop_out_4[1:0]
+C {sg13g2_pr/npn13G2.sym} 5050 -750 0 0 {name=qloop_out_4[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5150 -750 0 0 {name=qloop_out_5[1:0]
+C {sg13g2_pr/npn13G2.sym} 5150 -750 0 0 {name=qloop_out_5[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5250 -750 0 0 {name=qloop_out_6[1:0]
+C {sg13g2_pr/npn13G2.sym} 5250 -750 0 0 {name=qloop_out_6[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5350 -750 0 0 {name=qloop_out_7[1:0]
+C {sg13g2_pr/npn13G2.sym} 5350 -750 0 0 {name=qloop_out_7[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
 hide_texts=true
 }
-C {sg13g2_pr/npn13G2.sym} 5450 -750 0 0 {name=qloop_out_8[1:0]
+C {sg13g2_pr/npn13G2.sym} 5450 -750 0 0 {name=qloop_out_8[3:0]
 model=npn13G2
 spiceprefix=x
 Nx=1
