@@ -143,8 +143,9 @@ instances help. A first cell with one unit against eight and eight instances per
 gave a sigma of 11.3% over 30 samples, 7.5% of it from the single unit. With 4 against 32 and 16
 per junction the bench on commit 8b1df99 gave 7.54%, 3.42% of it from the four units, and the
 extracted cell missed the row below (0.0897 in the sign-off run of commit 146d362). The cell now
-has 8 against 64 and 32 per junction, and ``tclsh benches/bias_cell.tcl split`` gives a mean of
-365.7 uA and a sigma of 4.28% (325.4 to 397.0 uA). Switching the mismatch on one group at a time:
+has 8 against 64 and 32 per junction, and ``tclsh benches/bias_cell.tcl split`` on commit db6da7f
+gives a mean of 365.7 uA and a sigma of 4.28% (325.4 to 397.0 uA). Switching the mismatch on one
+group at a time:
 
 .. list-table::
    :header-rows: 1
@@ -172,8 +173,8 @@ mismatch (design review, finding 21). A die at 3 sigma must stay inside the 4 to
 the trim, which the trim cannot correct per die, with the law's 3.6% (1.8% of L) and half a trim
 step beside it: that allows 10% of IC1, and the row ``bias_spread`` holds the sigma over the mean
 to 8% over 30 samples, to leave room for the extraction. ``signoff sim signoff/hohga.toml bias
---schematic`` gives 0.0428 and the same bench on the extracted cell 0.0427, so the row is met on
-both. The draws differ between the two netlists.
+--schematic`` on commit db6da7f gives 0.0428 and the same bench on the extracted cell 0.0427, so
+the row is met on both. The draws differ between the two netlists.
 
 C1 feed and clamp
 -----------------
