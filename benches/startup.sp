@@ -11,8 +11,10 @@ xdut p vdd 0 ibias hohga_core
 * run, second-order Gear stopped or crawled in some extractions, at any truncation-error tolerance
 * that we tried, with VDD between 0.5 and 0.9 V. Backward Euler (Gear of order one), with every node
 * at 10 Gohm to ground and the slow ramp's step held to 20 us, took the five clean decks of one CI
-* run through both ramps. The figures are against the deck's own DC value, which carries the same
-* shunts. 1 Gohm was too much: it started the cell without its start-up device.
+* run through both ramps. The fast ramp keeps its step at 20 ns: at 100 ns the cell without its
+* start-up device stopped on a timestep at 49.5 us at fast_hot in one extraction, with Gear of
+* either order. The figures are against the deck's own DC value, which carries the same shunts.
+* 1 Gohm was too much: it started the cell without its start-up device.
 .option method=gear maxord=1 rshunt=1e10
 .control
 save v(vdd) @q.xdut.xq2.qnpn13g2[ic] @q.xdut.xq1.qnpn13g2[ie]
@@ -36,7 +38,7 @@ end
 print ic2_dc ie1_dc
 
 * The fast ramp settles within tens of microseconds; the slow one is read 2 ms after its end.
-tran 20n 50u 0 100n
+tran 20n 50u 0 20n
 meas tran ic2_fast find @q.xdut.xq2.qnpn13g2[ic] at=50u
 meas tran ie1_fast find @q.xdut.xq1.qnpn13g2[ie] at=50u
 let ic2_fast_pct = 100*abs(ic2_fast/$ic2_dc - 1)

@@ -125,7 +125,9 @@ a 34-finger M_feed, C1 held at 1.8 V and a 20 uA IBIAS sink. On commit 8b1df99:
 
 The worst error is 3.60% (the fitted exponent 2.289). At 27 C the output moves -0.18% at 3.0 V and
 +0.16% at 3.6 V, and 0.02% between res_wcs and res_bcs. A VDD ramp of 1 us and of 10 ms both end
-within 0.01% of the DC value.
+within 0.01% of the DC value. With the larger HBT arrays of the mismatch section below, the same
+bench on commit db6da7f gives 217.0, 362.2 and 584.4 uA at -40, 27 and 85 C, a worst error of
+3.59% (exponent 2.289), the same supply and resistor-corner figures, and both ramps within 0.01%.
 
 Magic extracts no resistance in the wires to an npn13G2, so the cell's straps are estimated from
 the drawing. Each collector and base rises through a column of Via1, a Metal2 pad of about two
@@ -243,12 +245,14 @@ L over temperature
 
 With the cell in place, ``signoff sim signoff/hohga.toml ac --corner tt --schematic --at
 temp=-40,-10,27,55,85`` on commit 8b1df99 gives L at 500 MHz of 4.484, 4.518, 4.505, 4.445 and
-4.329 nH, so L stays within -3.9% and +0.3% of its 27 C value, against 10%. The same core with
+4.329 nH, so L stays within -3.9% and +0.3% of its 27 C value, against 10%. On commit 7c1a3fb,
+with the larger arrays, it gives 4.486, 4.520, 4.507, 4.447 and 4.332 nH (-3.9% and +0.3%). The same core with
 IC1 a fixed copy of IBIAS went from 3.54 to 6.37 nH over that range (doc/datasheet.md). At the
 five corners the schematic gives 4.50 nH at tt, 5.80 and 5.62 nH at slow_cold and slow_hot, and
 3.40 and 3.37 nH at fast_cold and fast_hot: what is left is the process spread, which is the
 trim's. The sign-off run of commit 146d362 on the extracted core gives 5.01 nH at tt, 6.38 and
-6.28 nH at slow_cold and slow_hot, and 3.79 and 3.82 nH at fast_cold and fast_hot. At slow_hot the
+6.28 nH at slow_cold and slow_hot, and 3.79 and 3.82 nH at fast_cold and fast_hot, and the CI run
+of commit 7c1a3fb, with the larger arrays, 5.05, 6.41, 6.32, 3.81 and 3.85 nH. At slow_hot the
 law's 0.58 mA of IC1 lies past the stability edge of the extracted core (Re(Z) -21.5 ohm at 2 GHz,
 and the open port rings up); doc/hohga_core.rst gives the figures.
 

@@ -265,19 +265,20 @@ to -1.2 V while VDD is near zero. The trapezoidal rule stopped on the replica di
 clamp near 0.66 V of VDD in the slow ramp (timestep too small), and second-order Gear, at the
 default truncation-error tolerance or at trtol=1, stopped or crawled between 0.5 and 0.9 V of VDD
 in some extractions, until a CI run timed out after 30 minutes. The deck therefore integrates
-with backward Euler (Gear of order one) and holds the slow ramp's step to 20 us. A fast ramp that
+with backward Euler (Gear of order one) and holds the slow ramp's step to 20 us and the fast
+ramp's to 20 ns. With 100 ns in the fast ramp the cell without its start-up device stopped on a
+timestep at 49.5 us at fast_hot in the CI run of commit 7c1a3fb, with Gear of order one or two;
+at 20 ns, or with reltol=1e-4, the same deck ends with Q1's current 96.5% low. A fast ramp that
 already misses 5% decides both figures, which are the worst of the two ramps, so the slow ramp is
 then not run. The tests run the same deck on stand-ins that settle, lag by 5.14%, stay dead, or
 start only on the fast ramp.
 
-On the rc-extracted core of commit 275b3a9 with the deck as it now stands (``signoff sim
-signoff/hohga.toml startup --corner C``, one extraction), both figures stay under 0.0003% at the
-five corners, and with the fault applied Q1's emitter current ends 73% (tt) to 99% (fast_cold)
-low after the fast ramp. The same integration settings took the five clean decks of the CI run of
-commit 9773e3a through both ramps, in five to six minutes each with ten runs sharing eight
-cores. Its five faulty decks, run through both ramps, ended their fast ramps 73% to 99% low, and
-four of them stopped on a timestep in the slow ramp, which is why a fast ramp that misses now
-ends the run.
+The ten decks of the CI run of commit 7c1a3fb, the core with the larger arrays of hohga_bias,
+were run again with plain ngspice with the deck as it now stands: the five clean ones end both
+figures under 0.0004% after both ramps, and the five with the start-up fault end the fast ramp
+with Q1's current 72% (tt) to 99% (fast_cold) low, in three to four minutes each with ten runs
+sharing eight cores. A new extraction of commit 275b3a9's core with the 100 ns fast-ramp step
+(``signoff sim signoff/hohga.toml startup --corner C``) gave the same picture.
 
 The delta-VBE cell of hohga_bias has a zero-current state, and its start-up device kicks it out.
 On the schematic of commit 8b1df99 both figures stay under 0.002% at the five corners, and with
