@@ -5,7 +5,7 @@ This page is generated. The command
 
     bin/hohga corners netlist=build/extracted/hohga_core.spice target=5n out=doc/corners.rst run=build/corners
 
-wrote it at commit 91e3ec3 with uncommitted changes, on the netlist ``build/extracted/hohga_core.spice``.
+wrote it at commit 7c1a3fb, on the netlist ``build/extracted/hohga_core.spice``.
 
 At each point the search sets Q1's emitter current so that L at 500 MHz is 5.00 nH, with
 IC2 as drawn. It runs on a copy of the netlist in which an ideal source draws the extra current
@@ -43,14 +43,14 @@ the reverse at both temperature extremes and both supply extremes.
      - typ
      - 3.3
      - 27
-     - 0.409
-     - 4.56 to 5.71
-     - 11.1
-     - 6.91
-     - 1.18
-     - 9.7
-     - 76.1
-     - 738
+     - 0.373
+     - 4.46 to 5.43
+     - 12.5
+     - 6.66
+     - 1.13
+     - 9.1
+     - 76.0
+     - 695
      - ok
    * - slow_cold
      - ss
@@ -59,14 +59,14 @@ the reverse at both temperature extremes and both supply extremes.
      - wcs
      - 3.0
      - -40
-     - 0.361
-     - 4.49 to 5.74
-     - 10.6
-     - 6.95
-     - 1.29
-     - 9.6
+     - 0.325
+     - 4.37 to 5.46
+     - 12.3
+     - 6.71
+     - 1.24
+     - 9.0
      - 83.3
-     - 797
+     - 751
      - ok
    * - slow_hot
      - ss
@@ -75,15 +75,15 @@ the reverse at both temperature extremes and both supply extremes.
      - wcs
      - 3.0
      - 85
-     - 1.120
-     - 4.39 to 6.09
-     - -16.5
-     - -46.2
-     - 1.07
-     - 13.9
-     - 63.5
-     - 884
-     - l_max, rin_min, rin_wide
+     - 0.872
+     - 4.48 to 5.60
+     - -23
+     - -1.36e+03
+     - 0.99
+     - 12.4
+     - 63.6
+     - 787
+     - rin_min, rin_wide
    * - fast_cold
      - ff
      - bcs
@@ -91,14 +91,14 @@ the reverse at both temperature extremes and both supply extremes.
      - bcs
      - 3.6
      - -40
-     - 0.168
-     - 4.64 to 5.35
-     - 11.1
-     - 8.06
-     - 1.32
-     - 6.6
-     - 97.2
-     - 638
+     - 0.162
+     - 4.39 to 5.19
+     - 11
+     - 7.76
+     - 1.30
+     - 6.4
+     - 97.1
+     - 619
      - ok
    * - fast_hot
      - ff
@@ -107,14 +107,14 @@ the reverse at both temperature extremes and both supply extremes.
      - bcs
      - 3.0
      - 85
-     - 0.435
-     - 4.63 to 5.63
-     - 13.5
-     - 6.97
-     - 1.06
-     - 9.6
+     - 0.403
+     - 4.55 to 5.37
+     - 15.2
+     - 6.7
+     - 1.02
+     - 9.1
      - 69.9
-     - 672
+     - 634
      - ok
    * - tt_cold
      - tt
@@ -123,14 +123,14 @@ the reverse at both temperature extremes and both supply extremes.
      - typ
      - 3.3
      - -40
-     - 0.237
-     - 4.56 to 5.55
-     - 12
-     - 7.43
-     - 1.31
-     - 8.0
+     - 0.223
+     - 4.37 to 5.33
+     - 11.9
+     - 7.16
+     - 1.27
+     - 7.6
      - 89.7
-     - 714
+     - 685
      - ok
    * - tt_hot
      - tt
@@ -139,15 +139,15 @@ the reverse at both temperature extremes and both supply extremes.
      - typ
      - 3.3
      - 85
-     - 0.639
-     - 4.56 to 5.85
-     - 4.5
-     - 4.88
-     - 1.07
-     - 11.5
+     - 0.561
+     - 4.54 to 5.49
+     - -0.322
+     - -47.6
+     - 1.01
+     - 10.6
      - 66.7
-     - 764
-     - ok
+     - 705
+     - rin_min, rin_wide
    * - hbt_slow_cold_3v0
      - ss
      - wcs
@@ -155,14 +155,14 @@ the reverse at both temperature extremes and both supply extremes.
      - bcs
      - 3.0
      - -40
-     - 0.258
-     - 4.60 to 5.46
-     - 13
-     - 7.45
-     - 1.16
-     - 7.9
-     - 83.2
-     - 655
+     - 0.241
+     - 4.39 to 5.28
+     - 12.9
+     - 7.2
+     - 1.14
+     - 7.5
+     - 83.1
+     - 627
      - ok
    * - hbt_slow_cold_3v6
      - ss
@@ -171,14 +171,14 @@ the reverse at both temperature extremes and both supply extremes.
      - bcs
      - 3.6
      - -40
-     - 0.257
-     - 4.61 to 5.46
-     - 13
-     - 7.51
-     - 1.17
-     - 7.9
+     - 0.241
+     - 4.39 to 5.27
+     - 12.9
+     - 7.24
+     - 1.15
+     - 7.5
      - 83.3
-     - 654
+     - 627
      - ok
    * - hbt_slow_hot_3v0
      - ss
@@ -187,14 +187,14 @@ the reverse at both temperature extremes and both supply extremes.
      - bcs
      - 3.0
      - 85
-     - 0.696
-     - 4.54 to 5.72
-     - 14.8
-     - 6.66
-     - 0.95
-     - 11.1
+     - 0.599
+     - 4.50 to 5.41
+     - 16.5
+     - 6.43
+     - 0.91
+     - 10.2
      - 63.5
-     - 704
+     - 648
      - ok
    * - hbt_slow_hot_3v6
      - ss
@@ -203,14 +203,14 @@ the reverse at both temperature extremes and both supply extremes.
      - bcs
      - 3.6
      - 85
-     - 0.693
-     - 4.55 to 5.72
-     - 14.5
-     - 6.69
-     - 0.96
-     - 11.1
+     - 0.598
+     - 4.51 to 5.40
+     - 16.2
+     - 6.45
+     - 0.91
+     - 10.2
      - 63.6
-     - 704
+     - 648
      - ok
    * - hbt_fast_cold_3v0
      - ff
@@ -219,14 +219,14 @@ the reverse at both temperature extremes and both supply extremes.
      - wcs
      - 3.0
      - -40
-     - 0.216
-     - 4.54 to 5.64
-     - 10.2
-     - 7.38
-     - 1.47
-     - 8.0
+     - 0.205
+     - 4.38 to 5.41
+     - 10.9
+     - 7.11
+     - 1.42
+     - 7.6
      - 97.1
-     - 775
+     - 742
      - ok
    * - hbt_fast_cold_3v6
      - ff
@@ -235,14 +235,14 @@ the reverse at both temperature extremes and both supply extremes.
      - wcs
      - 3.6
      - -40
-     - 0.215
-     - 4.55 to 5.63
-     - 10.1
-     - 7.43
-     - 1.48
-     - 8.0
+     - 0.204
+     - 4.39 to 5.40
+     - 10.9
+     - 7.14
+     - 1.43
+     - 7.6
      - 97.3
-     - 774
+     - 742
      - ok
    * - hbt_fast_hot_3v0
      - ff
@@ -251,14 +251,14 @@ the reverse at both temperature extremes and both supply extremes.
      - wcs
      - 3.0
      - 85
-     - 0.587
-     - 4.56 to 5.98
-     - -15
-     - -25
-     - 1.21
-     - 11.8
+     - 0.523
+     - 4.56 to 5.58
+     - -19.5
+     - -2e+03
+     - 1.12
+     - 10.9
      - 70.1
-     - 828
+     - 764
      - rin_min, rin_wide
    * - hbt_fast_hot_3v6
      - ff
@@ -267,14 +267,14 @@ the reverse at both temperature extremes and both supply extremes.
      - wcs
      - 3.6
      - 85
-     - 0.584
-     - 4.57 to 5.97
-     - -15.7
-     - -26.3
-     - 1.21
-     - 11.8
+     - 0.522
+     - 4.57 to 5.57
+     - -19.3
+     - -1.6e+03
+     - 1.12
+     - 10.9
      - 70.2
-     - 827
+     - 764
      - rin_min, rin_wide
 
 Spans
@@ -290,19 +290,19 @@ Spans
      - at
      - greatest over least
    * - IC1
-     - 0.168 mA
+     - 0.1622 mA
      - fast_cold
-     - 1.12 mA
+     - 0.8717 mA
      - slow_hot
-     - 6.67
+     - 5.37
    * - gm1 gm2
-     - 637.6 mS^2
+     - 619.2 mS^2
      - fast_cold
-     - 884.1 mS^2
+     - 787.3 mS^2
      - slow_hot
-     - 1.39
+     - 1.27
 
-Over tt, tt_cold and tt_hot, IC1 goes as T^n with n = 2.299, fitted by least squares of ln IC1 on ln T with T in kelvin.
+Over tt, tt_cold and tt_hot, IC1 goes as T^n with n = 2.138, fitted by least squares of ln IC1 on ln T with T in kelvin.
 
 Misses
 ------
@@ -311,10 +311,11 @@ A point misses a row when its L band leaves 4.0 to 6.0 nH (rows l_min and l_max)
 when Re(Z) from 100 kHz to 2 GHz falls to 0.01 ohm or below (row rin_min), or when
 Re(Z) from 2 to 20 GHz falls to 0.01 ohm or below (row rin_wide).
 
-* slow_hot misses l_max. L rises to 6.088 nH, above the 6.0 nH of row l_max.
-* slow_hot misses rin_min. Re(Z) from 100 kHz to 2 GHz falls to -16.55 ohm, not above the 0.01 ohm of row rin_min.
-* slow_hot misses rin_wide. Re(Z) from 2 to 20 GHz falls to -46.17 ohm, not above the 0.01 ohm of row rin_wide.
-* hbt_fast_hot_3v0 misses rin_min. Re(Z) from 100 kHz to 2 GHz falls to -15.02 ohm, not above the 0.01 ohm of row rin_min.
-* hbt_fast_hot_3v0 misses rin_wide. Re(Z) from 2 to 20 GHz falls to -25.01 ohm, not above the 0.01 ohm of row rin_wide.
-* hbt_fast_hot_3v6 misses rin_min. Re(Z) from 100 kHz to 2 GHz falls to -15.7 ohm, not above the 0.01 ohm of row rin_min.
-* hbt_fast_hot_3v6 misses rin_wide. Re(Z) from 2 to 20 GHz falls to -26.34 ohm, not above the 0.01 ohm of row rin_wide.
+* slow_hot misses rin_min. Re(Z) from 100 kHz to 2 GHz falls to -22.97 ohm, not above the 0.01 ohm of row rin_min.
+* slow_hot misses rin_wide. Re(Z) from 2 to 20 GHz falls to -1355 ohm, not above the 0.01 ohm of row rin_wide.
+* tt_hot misses rin_min. Re(Z) from 100 kHz to 2 GHz falls to -0.3215 ohm, not above the 0.01 ohm of row rin_min.
+* tt_hot misses rin_wide. Re(Z) from 2 to 20 GHz falls to -47.65 ohm, not above the 0.01 ohm of row rin_wide.
+* hbt_fast_hot_3v0 misses rin_min. Re(Z) from 100 kHz to 2 GHz falls to -19.53 ohm, not above the 0.01 ohm of row rin_min.
+* hbt_fast_hot_3v0 misses rin_wide. Re(Z) from 2 to 20 GHz falls to -1998 ohm, not above the 0.01 ohm of row rin_wide.
+* hbt_fast_hot_3v6 misses rin_min. Re(Z) from 100 kHz to 2 GHz falls to -19.32 ohm, not above the 0.01 ohm of row rin_min.
+* hbt_fast_hot_3v6 misses rin_wide. Re(Z) from 2 to 20 GHz falls to -1600 ohm, not above the 0.01 ohm of row rin_wide.

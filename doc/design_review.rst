@@ -141,8 +141,9 @@ Findings of the design review
        schematic stays within -3.9% and +0.3% of its 27 C value (``signoff sim ... ac --at
        temp``). On the extracted core (sign-off run of commit 146d362) the process spread is left,
        3.79 nH (fast_cold) to 6.38 nH (slow_cold) at 500 MHz, and at slow_hot the law's IC1
-       drives Re(Z) to -21.5 ohm at 2 GHz (pending). The corner table (doc/corners.rst) was made on
-       the core before the cell.
+       drives Re(Z) to -21.5 ohm at 2 GHz (pending). The corner table (doc/corners.rst), made on the
+       core with the cell at commit 7c1a3fb, asks for IC1 from 0.162 mA (fast_cold) to 0.872 mA
+       (slow_hot), a fitted T^2.14 over the tt points.
    * - 15
      - The budget added up to 3.87 mA, and with low rhigh the IC1 branch reached 0.80 mA at the hot
        corners (4.10 mA in all); a negative conductance built as its own replica adds 0.43 mA.

@@ -300,5 +300,5 @@ Open
 
 At slow_hot the law's IC1 makes the extracted core oscillate, which the trim and a change of the
 core for the hot corners must settle. The budget at code 31 closes only with a lower fixed part of
-IC2 in the top cell. The corner table (doc/corners.rst) and the datasheet (doc/datasheet.md) were
-made on the core before the cell and are not rerun.
+IC2 in the top cell. The datasheet (doc/datasheet.md) was made on the core before the cell and is
+not rerun. The corner table (doc/corners.rst) is made on the core with the cell (commit 7c1a3fb).

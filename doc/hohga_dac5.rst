@@ -331,16 +331,18 @@ drop (0.20 V), and P sees twice the capacitance of the other corners at code 31.
 Spans for the top cell
 ----------------------
 
-The corner table (doc/corners.rst, the rc-extracted core with an ideal IC1 search) asks for IC1
-between 0.168 mA (fast_cold) and 1.12 mA (slow_hot) at the drawn IC2 of about 2.9 mA. Divided by
-the law current at each corner's temperature, which the bench gives as the IC1 LSB, that is 26
-law units at both fast corners, 36 to 39 at the three tt points, 57 at slow_cold and 68 at
-slow_hot. The IC1 array adds 0 to 31 units to a fixed M_e1, and the IC2 array adds 0 to about
-310 uA to the fixed IC2, which lowers the IC1 that the slow corners need by about a tenth. A fixed
-M_e1 of 28 to 30 fingers therefore covers the four corners other than slow_hot, whose need lies
-in the region where the extracted core is unstable (signoff/pending, rin_min). The feed of C1 must
-then deliver IC1's full scale, about 60 law units, which is about 1.0 mA at 85 C, and the supply
-budget at slow_hot has to be closed with the top cell's fixed IC2.
+The corner table (doc/corners.rst, made on the rc-extracted core with hohga_bias at commit 7c1a3fb)
+asks for IC1 between 0.162 mA (fast_cold) and 0.872 mA (slow_hot) at the drawn IC2 of about 2.9 mA.
+Divided by the law current at each point's temperature, which the bench gives as the IC1 LSB, that
+is 24 and 26 law units at the fast corners, 33 to 36 at the three tt points, 52 at slow_cold and 53
+at slow_hot. The IC1 array adds 0 to 31 units to a fixed M_e1, and the IC2 array adds 0 to about
+310 uA to the fixed IC2, which lowers the IC1 that the slow corners need by about a tenth at
+code 31 and raises what the fast corners need at code 0 by about 15%. A fixed M_e1 of about 24
+fingers therefore reaches every point of the table, slow_hot included, although slow_hot, tt_hot
+and the hot crossings with a fast HBT are past the stability edge of the extracted core at those
+currents (signoff/pending, rin_min). The feed of C1 must then deliver IC1's full scale, about 60
+law units, which is about 1.0 mA at 85 C, and the supply budget at slow_hot has to be closed with
+the top cell's fixed IC2.
 
 The IC1 array's capacitance at B2 rises with the code, by about 10 fF for each unit switched to
 B2, while each unit adds about 1/45 of IC1 at mid-range. The rising capacitance works against the

@@ -1,8 +1,8 @@
 # Listed miss: on the rc-extracted core, the IC1 that gives 5.0 nH at 500 MHz must leave every
-# point of the corner table inside the L band and rin rows. At slow_hot (IC1 1.12 mA) and at the
-# hot crossings of a fast HBT with slow resistors and capacitors (0.59 mA), Re(Z) falls below
-# zero near 2 to 2.5 GHz, and slow_hot's L band reaches 6.09 nH. The page is doc/corners.rst,
-# written by make corners.
+# point of the corner table inside the L band and rin rows. With hohga_bias in the core (table of
+# commit 7c1a3fb), Re(Z) falls below zero at slow_hot (IC1 0.87 mA), tt_hot (0.56 mA) and the hot
+# crossings of a fast HBT with slow resistors and capacitors (0.52 mA). The page is
+# doc/corners.rst, written by make corners.
 package require tcltest 2
 namespace import tcltest::*
 source [file join [file dirname [file dirname [info script]]] lib.tcl]
