@@ -47,6 +47,10 @@ foreach line $body {
         lappend lines {*}$nodesets
         continue
     }
+    if {$line eq ".include hbt_vce.inc"} {
+        lappend lines {*}[hohga::vce_control $text]
+        continue
+    }
     if {$flat} {
         set line [string map {xdut.xbias. xdut.xbias_} $line]
     }
@@ -81,7 +85,8 @@ foreach line [split "$errors\n$log" \n] {
     }
 }
 if {$failed} {
-    fail "ngspice exited with an error (see [file join $folder run.log])"
+    set said [lsearch -inline -regexp [split $log \n] "^$bench: "]
+    fail "ngspice exited with an error[expr {$said eq "" ? "" : ": $said"}] (see [file join $folder run.log])"
 }
 if {[dict size $printed] == 0} {
     fail "the deck printed no figure"

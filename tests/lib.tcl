@@ -12,9 +12,14 @@ proc run_bench {bench case} {
     hohga::spiceinit $folder
     set stream [open [file join $::root benches $bench.sp]]
     set lines {}
+    set stand_in [open [file join $::root tests cases $case.sp]]
+    set text [read $stand_in]
+    close $stand_in
     foreach line [lrange [split [read $stream] \n] 1 end] {
         if {$line eq ".include nodeset.inc"} {
             set line [join [hohga::nodesets 3.3] \n]
+        } elseif {$line eq ".include hbt_vce.inc"} {
+            set line [join [hohga::vce_control $text] \n]
         } elseif {[regexp {^\.include\s+(\S+)$} $line -> file] && [file exists [file join $::root benches $file]]} {
             set line ".include [file join $::root benches $file]"
         }

@@ -1,0 +1,12 @@
+* our own stand-in for hohga_core: as startup_vce_past, but Q2's divider is 195/135 ohm, so its VCE
+* peaks at 1.35 V, just under 1.4 V, and there is no third HBT
+.lib cornerHBT.lib hbt_typ
+.subckt hohga_core P VDD VSS IBIAS
+rtop2 VDD nc2 195
+rbottom2 nc2 VSS 135
+rb2 VDD nb2 1g
+xq2 nc2 nb2 VSS VSS npn13G2 Nx=1
+rb1 VDD nb1 100k
+xq1 nb1 nb1 VSS VSS npn13G2 Nx=1
+rb VDD IBIAS 10k
+.ends
