@@ -262,3 +262,8 @@ Cases of the second review of the plan
        q_500m, then the L nearest 5 nH, and the lower code on a tie. The ac and tran benches both
        call it. Not built yet.
      - The trim tests, which come with ``hohga::trim`` (pending).
+   * - 4
+     - Power-up drives Q2's VCE past 1.4 V: P follows VDD until B2 is driven, then sits near VBE1 +
+       VBE2 until M_ish has headroom.
+     - None adopted; three hold circuits tried (Start-up study).
+     - Rows vce_startup and vce_late, pending.

@@ -285,6 +285,58 @@ On the schematic of commit 8b1df99 both figures stay under 0.002% at the five co
 the kick device removed (the fault ``startup_kick_removed``) Q1's emitter current ends 99% below
 its DC value at tt while IC2 holds within 0.15%, so only startup_i1 sees it.
 
+The startup bench also prints the highest VCE of every HBT over each ramp, and the bench ``late``
+ramps VDD in 1 us with the IBIAS sink off and switches the sink on from 11 to 12 us. The list of
+HBTs comes from the netlist (``hohga::vce_control``), one collector and emitter pair at a time,
+so that no device of hohga_bias is left out. On the rc-extracted core, in the two-core CI run of
+commit 6fcfda0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Q2, 1 us ramp
+     - Q2, 10 ms ramp
+     - Q1, both ramps
+     - other HBTs, both ramps
+     - Q2 / Q1 / others, IBIAS late
+   * - tt
+     - 1.746
+     - 1.576
+     - 1.012
+     - 1.122
+     - 3.255 / 2.265 / 1.224
+   * - slow_cold
+     - 1.845
+     - 1.695
+     - 1.091
+     - 1.228
+     - 2.988 / 1.972 / 1.366
+   * - slow_hot
+     - 1.766
+     - 1.499
+     - 0.996
+     - 1.050
+     - 2.963 / 2.022 / 1.109
+   * - fast_cold
+     - 1.750
+     - 1.675
+     - 1.054
+     - 1.154
+     - 3.124 / 1.250 / 1.547
+   * - fast_hot
+     - 1.612
+     - 1.463
+     - 0.955
+     - 0.972
+     - 1.698 / 2.034 / 1.093
+
+All figures are in volts. Q2 spends 0.08 to 0.26 us above 1.4 V on the fast ramp and 0.64 to
+1.75 ms on the slow one, so the core misses vce_startup at every corner, always on Q2, and
+vce_late by more. P follows VDD until Q1 drives B2, then sits near VBE1 + VBE2 until M_ish has
+its headroom above B1 (Start-up study). IBIAS must therefore be drawn from the start of the
+ramp, and both rows stay pending.
+
 Wire resistance round Cb2
 -------------------------
 

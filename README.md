@@ -28,6 +28,7 @@ extracted netlist of the top cell, at the trim code the tool picks, at five corn
 | THD of the port voltage | at most 10 % | 0.5 mA peak at 500 MHz, harmonics 2 to 9 |
 | supply current | at most 4.0 mA | every trim code, reference included |
 | VCE of any HBT | at most 1.4 V | every trim code |
+| VCE of any HBT during power-up | at most 1.4 V | VDD ramped from 0 in 1 us and in 10 ms, IBIAS drawn from the start |
 | DAC DNL | at most 0.5 LSB | 30 mismatch samples |
 | L after trim (stretch) | 4.5 to 5.5 nH | |
 | area of the top cell (stretch) | at most 20000 um2 | |
@@ -42,9 +43,11 @@ extracted netlist of the top cell, at the trim code the tool picks, at five corn
 
 Our own configuration adds rows that the port must also meet: ringing after a pulse into the open
 port must die out (bench `ring`), IC2 and Q1's emitter current must come within 5% of their DC
-values after a supply ramp of 1 us and of 10 ms (bench `startup`), L at 500 MHz at tt at the drawn
-currents must stay within 5% of the sized 5.0 nH (row `l_sized`), and the extracted wire in series
-with Cb2 stays at 1 ohm or less (bench `loop`). Sign-off extracts every cell with wire resistance.
+values after a supply ramp of 1 us and of 10 ms (bench `startup`), every HBT's VCE must stay at
+1.4 V or less also when IBIAS is drawn only 10 us after a 1 us ramp (bench `late`), L at 500 MHz
+at tt at the drawn currents must stay within 5% of the sized 5.0 nH (row `l_sized`), and the
+extracted wire in series with Cb2 stays at 1 ohm or less (bench `loop`). Sign-off extracts every
+cell with wire resistance.
 
 ## Ports
 
@@ -53,7 +56,13 @@ with Cb2 stays at 1 ohm or less (bench `loop`). Sign-off extracts every cell wit
 | P | inout | about 1.0 V DC, the inductor terminal (the other terminal is VSS) |
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | ground | 0 V, also the substrate |
-| IBIAS | input | 20 uA drawn out of the pin by an external sink, about 1.2 V below VDD |
+| IBIAS | input | 20 uA drawn out of the pin by an external sink, about 1.2 V below VDD, from the start of the supply ramp |
+
+IBIAS must be drawn from the start of the supply ramp. Even so, Q2's VCE passes 1.4 V while VDD
+comes up (1.61 to 1.85 V on a 1 us ramp and 1.46 to 1.70 V on a 10 ms ramp on the rc-extracted
+core, CI run of commit 6fcfda0), and with IBIAS drawn only after VDD has settled P reaches up to
+3.25 V. The rows `vce_startup` and `vce_late` stay pending, and the Start-up study in doc records
+the hold circuits tried so far.
 
 ## Set-up
 
