@@ -74,7 +74,9 @@ Circuit
 The unit of every IBIAS mirror is one 4 um / 1 um finger at 20 uA, which puts IBIAS 1.2 V below
 VDD. Every ratio is a count of such fingers, so the ratios do not depend on the width effect of
 the hv devices. M_ish alone is one wider finger, since Ish is set by the feedback network. M_e1
-and M_feed count fingers of hohga_bias's law current instead, 11.7 uA at tt and 27 C.
+and M_feed count fingers of hohga_bias's law current instead, 11.7 uA at tt and 27 C. IC2 and the
+law current both scale with IBIAS, so L falls as IBIAS rises, and the L figures hold for exactly
+20 uA (README, Ports, with L at 18 and 22 uA).
 
 The feedback network is DC-coupled. Ish flows from B1 through Rs, Rf2 and Rf1 into P, so
 V(P) = VBE1 + VBE2 - Ish (Rf1 + Rf2 + Rs), and Q2 sinks IC2 = I(M_c2) + Ish because the loop

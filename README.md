@@ -56,7 +56,12 @@ cell with wire resistance.
 | P | inout | about 1.0 V DC, the inductor terminal (the other terminal is VSS) |
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | ground | 0 V, also the substrate |
-| IBIAS | input | 20 uA drawn out of the pin by an external sink, about 1.2 V below VDD, from the start of the supply ramp |
+| IBIAS | input | 20 uA drawn out of the pin by an external sink, about 1.2 V below VDD, from the start of the supply ramp; the L figures hold for exactly 20 uA |
+
+L falls as IBIAS rises, because IC2 and the law current of hohga_bias both scale with it. At tt on
+the rc-extracted core, L at 500 MHz is 5.79 nH at 18 uA, 5.05 nH at 20 uA and 4.47 nH at 22 uA,
+and the band from 100 MHz to 1 GHz spans 5.20 to 6.35 nH at 18 uA and 3.98 to 4.82 nH at 22 uA
+(ac bench on the extraction of commit e15cd07, with the bench's 20 uA source set to 18 and 22 uA).
 
 IBIAS must be drawn from the start of the supply ramp. Even so, Q2's VCE passes 1.4 V while VDD
 comes up (1.61 to 1.85 V on a 1 us ramp and 1.46 to 1.70 V on a 10 ms ramp on the rc-extracted
