@@ -71,31 +71,6 @@ let ic1_cascode_vds_v = v(xdut.g1_0)[39] - v(xdut.s1_0)[39]
 let ic1_switch_vds_v = v(b2)[39] - v(xdut.g1_0)[39]
 print ic2_unit_vsd_v ic2_cascode_vsd_v ic2_switch_vsd_v ic1_unit_vds_v ic1_cascode_vds_v ic1_switch_vds_v
 
-* capacitance at P and at B2 at 500 MHz, one port at a time, at code 31 and at code 0: the
-* switches that are on join their group's nodes to the output
-alter vp ac = 1
-ac lin 1 500meg 500meg
-let p_capacitance_ff = -imag(i(vp))/(2*pi*500e6)*1e15
-print p_capacitance_ff
-alter vp ac = 0
-alter vb2 ac = 1
-ac lin 1 500meg 500meg
-let b2_capacitance_ff = -imag(i(vb2))/(2*pi*500e6)*1e15
-print b2_capacitance_ff
-alter vd0 dc = 0
-alter vd1 dc = 0
-alter vd2 dc = 0
-alter vd3 dc = 0
-alter vd4 dc = 0
-ac lin 1 500meg 500meg
-let b2_capacitance_code0_ff = -imag(i(vb2))/(2*pi*500e6)*1e15
-print b2_capacitance_code0_ff
-alter vb2 ac = 0
-alter vp ac = 1
-ac lin 1 500meg 500meg
-let p_capacitance_code0_ff = -imag(i(vp))/(2*pi*500e6)*1e15
-print p_capacitance_code0_ff
-
 * the table for the post script, in a plot of its own so that the code is its scale
 setplot new
 let code = vector(32)

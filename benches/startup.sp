@@ -40,7 +40,7 @@ if abs(ie1_dc) < 1e-9
 end
 print ic2_dc ie1_dc
 
-* The fast ramp settles within tens of microseconds and the slow one is read 2 ms after its end.
+* The fast ramp is read 19 us after its end and the slow one 2 ms after its end.
 * Both figures are the worst of the two ramps, so a fast ramp that already misses the rows' 5%
 * decides them, and the slow ramp is skipped. The cell without its start-up device is caught
 * here at every corner, and its slow ramp, in which it creeps up on its leakage, stopped on a
@@ -51,9 +51,9 @@ foreach run 1 2
   if $missed = 0
     if $run = 1
       set ramp = fast
-      tran 20n 50u 0 20n
-      meas tran ic2_fast find @q.xdut.xq2.qnpn13g2[ic] at=50u
-      meas tran ie1_fast find @q.xdut.xq1.qnpn13g2[ie] at=50u
+      tran 20n 20u 0 20n
+      meas tran ic2_fast find @q.xdut.xq2.qnpn13g2[ic] at=20u
+      meas tran ie1_fast find @q.xdut.xq1.qnpn13g2[ie] at=20u
       let ic2_fast_pct = 100*abs(ic2_fast/$ic2_dc - 1)
       let i1_fast_pct = 100*abs(ie1_fast/$ie1_dc - 1)
       set ic2_error = $&ic2_fast_pct

@@ -260,7 +260,7 @@ Start-up
 --------
 
 The bench ``startup`` ramps VDD from zero in 1 us and in 10 ms with IBIAS present, reads IC2 and
-Q1's emitter current 49 us after the fast ramp and 2 ms after the slow one, and prints the worse
+Q1's emitter current 19 us after the fast ramp and 2 ms after the slow one, and prints the worse
 deviation of each from its DC value at full supply. The IBIAS sink loses its current over its
 first 0.1 V, as the mirror of a bias generator would, because an ideal 20 uA sink drives the pin
 to -1.2 V while VDD is near zero. The trapezoidal rule stopped on the replica diodes of the C1

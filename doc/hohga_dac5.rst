@@ -169,7 +169,10 @@ code, with a DNL of 0.0990 and 0.0988 LSB for the IC1 array and 0.0812 LSB from 
 array.
 
 The rows ``dnl_ic2`` and ``dnl_ic1`` hold the worst |DNL| of each array to 0.5 LSB in each of 30
-mismatch samples. The specification's own dnl row is on the top cell, which is not built yet.
+mismatch samples at tt, and ``dnl_ic2_corners`` and ``dnl_ic1_corners`` hold the same figures
+without mismatch at the five corners. The fault ``dac_msb_gates_crossed`` is judged on
+``dnl_ic2_corners``, five runs where the sampled row takes thirty. The specification's own dnl row
+is on the top cell, which is not built yet.
 
 Figures
 -------
@@ -285,9 +288,12 @@ them, since every off bit is dumped.
 These are the drops of the one-unit group at code 31 with P at 1.31 V and B2 at 0.72 V. The IC1
 switch drops 4 to 26 mV.
 
-The bench also drives P and B2 in turn with a 500 MHz AC source at code 31 and at code 0. On the
-extracted cell without mismatch (``signoff sim signoff/hohga.toml dac --corner C --samples 0``,
-the deck of commit ea7e67c):
+The bench ``dac_cap`` (``benches/dac_cap.sp``, the same circuit at a static code) drives P and B2
+in turn with a 500 MHz AC source at code 31 and at code 0. It is kept out of the dac bench, which
+runs thirty times over. On the extracted cell without mismatch (``signoff sim signoff/hohga.toml
+dac --corner C --samples 0``, the deck of commit ea7e67c, where these analyses were part of the
+dac bench; ``signoff sim signoff/hohga.toml dac_cap --corner tt`` on the split deck gives 43.1,
+62.7, 51.7 and 368.0 fF at tt):
 
 .. list-table::
    :header-rows: 1

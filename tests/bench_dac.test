@@ -44,7 +44,7 @@ test dac-bench-headroom {drops of a stand-in with set values} -body {
 # codes and its gate some 30 fF while on, so B2 is 250 to 300 fF at code 31 and 50 to 60 fF at
 # code 0.
 test dac-bench-capacitance {the capacitance at each output, one port driven at a time, at both ends of the code} -body {
-    set v [run_dac dac_binary]
+    set v [run_bench dac_cap dac_binary]
     set high [dict get $v b2_capacitance_ff]
     set low [dict get $v b2_capacitance_code0_ff]
     list [near [dict get $v p_capacitance_ff] 100 1e-4] [near [dict get $v p_capacitance_code0_ff] 100 1e-4] \

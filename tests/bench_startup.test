@@ -10,7 +10,7 @@ test startup-settles {currents that follow the supply read under 0.01% on both r
 
 # 100 |ic2_fast/ic2_dc - 1| is the figure by hand; the fast ramp already misses 5%, so the slow
 # ramp is not run and the figure is the fast ramp's
-test startup-just-past {IC2 still 5.1% low at 50 us: just past the row's 5%, and equal to the hand figure} -body {
+test startup-just-past {IC2 still 5.1% low at 20 us: just past the row's 5%, and equal to the hand figure} -body {
     set v [run_bench startup startup_slow]
     set hand [expr {100*abs([dict get $v ic2_fast]/[dict get $v ic2_dc] - 1)}]
     set error [dict get $v ic2_error_pct]
@@ -40,12 +40,12 @@ test startup-zero-dc {no current at DC leaves no figure to judge, which sign-off
 # VCE over the ramps
 
 # Q2's VCE is 145/330 of VDD, so it crosses 1.4 V at 1.4/1.45 of each ramp and stays above to the
-# end of the run: 50 us and 12 ms, the ramps 1 us and 10 ms long
+# end of the run: 20 us and 12 ms, the ramps 1 us and 10 ms long
 test startup-vce-just-past {Q2 peaks at 1.45 V, the highest: time above 1.4 V as worked from the ramps} -body {
     set v [run_bench startup startup_vce_past]
     set crossing [expr {1.4/1.45}]
     list [near [dict get $v vce_q2_slow] 1.45 1e-3] \
-        [near [dict get $v vce_above_fast] [expr {50 - $crossing}] 1e-3] \
+        [near [dict get $v vce_above_fast] [expr {20 - $crossing}] 1e-3] \
         [near [dict get $v vce_above_slow] [expr {12e3 - 10e3*$crossing}] 0.01] \
         [near [dict get $v vce_rest_slow] 0.99 1e-3] [expr {[dict get $v vce_q1_slow] < 0.9}] \
         [near [dict get $v vce_max_v] [dict get $v vce_q2_slow] 1e-5]

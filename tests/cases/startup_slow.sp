@@ -1,9 +1,9 @@
 * our own stand-in for hohga_core: as startup_settles, but Q2's base resistor hangs from an RC of
-* 63 us from VDD, so that IC2 is still just over 5% low when the fast ramp is read at 50 us
+* 25.2 us from VDD, so that IC2 is still just over 5% low when the fast ramp is read at 20 us
 .lib cornerHBT.lib hbt_typ
 .subckt hohga_core P VDD VSS IBIAS
 rx VDD nx 10k
-cx nx VSS 6.3n
+cx nx VSS 2.52n
 rb2 nx nb2 1.5meg
 rc2 VDD nc2 1k
 xq2 nc2 nb2 VSS VSS npn13G2 Nx=1
