@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1; source $(abspath tcl/hohga_core_values.tcl)'
 
-.PHONY: all netlists layout signoff test design retune clean corners datasheet-ngspice
+.PHONY: all netlists layout rules signoff test design retune clean corners datasheet-ngspice
 
 all: signoff
 
@@ -68,8 +68,16 @@ build/gds/%.gds: layout/%.py layout/draw.py build/netlist/%.spice
 	TMPDIR=$(abspath build/tmp/$*) klayout -zz -r $< -rd netlist=build/netlist/$*.spice -rd output=$@
 	@test -s $@
 
+# The kit's deck misses wide-line spacing where both lines are wide, so our own script checks
+# every cell. The main job runs it ahead of sign-off and fails when either fails.
+rules: layout
+	@status=0; for cell in $(CELLS); do \
+	    klayout -b -r rules/wide_space.py -rd gds=build/gds/$$cell.gds -rd cell=$$cell || status=1; \
+	done; exit $$status
+
 signoff: netlists layout
-	signoff run signoff/hohga.toml
+	@status=0; $(MAKE) --no-print-directory rules || status=1; \
+	signoff run signoff/hohga.toml || status=$$?; exit $$status
 
 test: netlists
 	tclsh tests/all.tcl

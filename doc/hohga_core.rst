@@ -445,3 +445,11 @@ the plate, so that any Cf1 the tool picks is drawn (the design fault cf1_halved 
 the large mirrors is a 4 um / 1 um unit, drawn as several PCell instances that LVS merges. The HBT
 row leaves room for the B1 stack between Cb1 and Q1 and the B2 stack between Q1 and Q2, and the
 P band runs along Q2's collector to the P column at the right edge, which rises under Cf1's plate.
+
+The stacks, bands and fields beside the emitter bars of Q1 and Q2 are all wide lines, so they
+keep the kit's wide-line space from the bars: 0.24 um on Metal2 to Metal5 (Mn.e) and 0.22 um on
+Metal1 (M1.e), where the plain spaces would allow 0.21 and 0.18 um. Q1's base bar reaches 0.05 um
+past its emitter towards the B2 stack, so the Metal1 link from the B1 stack stops at the
+emitter's edge. The kit's DRC deck, which sign-off runs, reports no wide-line space between two
+lines that are both wide, so ``make rules`` checks M1.e, M1.f, Mn.e, Mn.f and TM2.bR on every
+cell with our own script, ``rules/wide_space.py``, and the main job runs it ahead of sign-off.

@@ -146,8 +146,9 @@ rows between the arrays. The group nets run on Metal4 tracks and Metal5 lanes, P
 1 um wide wires. Every port is labelled on Metal5. The layout script reads every device and net
 from the netlist and stops when a group, a size or the centroid pattern does not match it.
 
-Sign-off runs the kit's DRC deck and LVS on the cell, and every figure below on the extracted
-netlist comes from Magic's extraction with wire resistance (``parasitics = "rc"``).
+Sign-off runs the kit's DRC deck and LVS on the cell, ``make rules`` runs our wide-line spacing
+script on it (hohga_core, Layout), and every figure below on the extracted netlist comes from
+Magic's extraction with wire resistance (``parasitics = "rc"``).
 
 The dac bench
 -------------

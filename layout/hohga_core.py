@@ -26,7 +26,8 @@ PLATE_GAP = 0.7
 RSIL_PITCH = 0.68
 TRANS_TO_WELL = 1.21
 PLATE_SPACE = 0.25
-EMITTER_SPACE = 0.22
+# every island and band beside an emitter bar is a wide line, so Mn.e's 0.24 applies, not Mn.b's 0.21
+EMITTER_SPACE = 0.24
 C1_LANE = 0.25
 B1_ISLAND = 3.6
 B2_ISLAND = 6.0
@@ -602,7 +603,9 @@ label("Metal3", "P", box(q2_collector.center().x - 0.5, p_band.bottom, q2_collec
 # B1: the stack between Cb1 and Q1, from Q1's base up into the Cb1 top plate
 b1_island_right = q1_emitter.left - EMITTER_SPACE
 b1_island = snap_box(box(b1_island_right - B1_ISLAND, q1_inner.bottom + 0.25, b1_island_right, q1_outer.top - 0.2))
-rect("Metal1", b1_island.left, b1_island.bottom, q1_base.right, q1_base.top)
+# Q1's base bar reaches 0.05 past its emitter, towards the B2 island; the feed stops at the
+# emitter's edge so that its full height keeps the M1.e space to the island
+rect("Metal1", b1_island.left, b1_island.bottom, q1_emitter.right, q1_base.top)
 for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
     sheet.box(name, b1_island)
 for lower, upper in zip(("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"), ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")):

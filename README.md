@@ -75,7 +75,7 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngs
 KLayout, Magic, Netgen, Tcl 8.6 with tcllib, and the sign-off command `signoff`, which the project
 needs and does not contain. `.ci/run` installs the Debian packages and checks for the rest.
 
-    make signoff    # builds every netlist and layout from source, then runs signoff run signoff/hohga.toml
+    make signoff    # builds every netlist and layout from source, checks wide-line spacing, then runs signoff run signoff/hohga.toml
     make test       # the tests of our own benches and scripts (tclsh tests/all.tcl)
 
 More targets remake generated files, which are committed:
@@ -95,6 +95,11 @@ The schematic and the layout script both read their sizes from `tcl/hohga_core_v
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
+The kit's DRC deck, which `signoff run` uses, reports no wide-line space (M1.e, M1.f, Mn.e, Mn.f,
+TM2.bR) between two lines that are both wide; it finds them only where one line is narrow. Our own
+script `rules/wide_space.py` checks those rules on every cell (`make rules`), and `make signoff`
+runs it first and fails when it finds a violation, whatever the verdict.
+
 ## Repository
 
 | folder | contents |
@@ -102,6 +107,7 @@ everything that failed is on the pending list.
 | xschem | schematics and symbols, the xschemrc |
 | layout | KLayout scripts, one per cell, and their shared drawing helpers |
 | benches | ngspice decks that sign-off runs |
+| rules | our own rule scripts: wide-line spacing |
 | signoff | hohga.toml, the copied limits, pending |
 | tcl | the `hohga` Tcl package (tcl/hohga) and the core's generated values file |
 | bin | `hohga`, the command line of the package (see below) |
