@@ -70,10 +70,6 @@ def violations(metal, space, width, run, dbu):
     return found
 
 
-def metal_name(rule):
-    return next(entry[5] for entry in RULES if entry[0] == rule)
-
-
 def main():
     gds = globals().get("gds")
     cell = globals().get("cell")
@@ -99,7 +95,7 @@ def main():
         return pya.Region(top.begin_shapes_rec(index)).merged()
 
     total = 0
-    for rule, layer, *_ in RULES:
+    for rule, layer, *_, metal_name in RULES:
         space, width, run = values[rule]
         metal = region(layer)
         if rule == "TM2.bR":
@@ -117,7 +113,7 @@ def main():
         if len(places) > SHOWN:
             shown += " and %d more" % (len(places) - SHOWN)
         print("%s/%s: %d of 'Min. space beside a %s line wider than %g um, over a run of more than %g um,"
-              " is %g um' at %s" % (cell, rule, len(found), metal_name(rule), width, run, space, shown))
+              " is %g um' at %s" % (cell, rule, len(found), metal_name, width, run, space, shown))
 
     print("%s: %d wide-line spacing violations in %d rules" % (cell, total, len(RULES)))
     if total:

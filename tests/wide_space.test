@@ -42,7 +42,7 @@ proc places {report rule} {
     return ""
 }
 
-# the last line that the script wrote itself
+# the message of the script's own failure
 proc failure {report} {
     foreach line [lindex $report 1] {
         if {[regexp {wide_space: (.*)$} $line -> message]} {
