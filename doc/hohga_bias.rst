@@ -247,7 +247,8 @@ With the cell in place, ``signoff sim signoff/hohga.toml ac --corner tt --schema
 temp=-40,-10,27,55,85`` on commit 8b1df99 gives L at 500 MHz of 4.484, 4.518, 4.505, 4.445 and
 4.329 nH, so L stays within -3.9% and +0.3% of its 27 C value, against 10%. On commit 7c1a3fb,
 with the larger arrays, it gives 4.486, 4.520, 4.507, 4.447 and 4.332 nH (-3.9% and +0.3%). The same core with
-IC1 a fixed copy of IBIAS went from 3.54 to 6.37 nH over that range (doc/datasheet.md). At the
+IC1 a fixed copy of IBIAS went from 3.54 to 6.37 nH over that range (the first datasheet, of a
+working tree on commit e1bd976, before the cell). At the
 five corners the schematic gives 4.50 nH at tt, 5.80 and 5.62 nH at slow_cold and slow_hot, and
 3.40 and 3.37 nH at fast_cold and fast_hot: what is left is the process spread, which is the
 trim's. The sign-off run of commit 146d362 on the extracted core gives 5.01 nH at tt, 6.38 and
